@@ -1,0 +1,51 @@
+digstack quiescent power and stack operating points
+.option num_threads=1 method=gear
+.include $ROOT/cells/pa.spice
+.include $ROOT/benches/supplies.spice
+
+vvdd VDD 0 {vdd}
+vvddpa VDDPA 0 {vdd_pa}
+
+x1 RFIN RFOUT VDD VDDPA 0 IREF PD pa
+vpd PD 0 0
+rsource RFIN 0 50
+rload RFOUT 0 50
+
+.control
+set num_threads=1
+tran 1n 2u
+
+* MEANS OVER THE LAST 200 NS
+let pvdd = -v(VDD)*i(vvdd)
+let pvddpa = -v(VDDPA)*i(vvddpa)
+meas tran ivdd avg i(vvdd) from=1.8u to=2u
+meas tran ivddpa avg i(vvddpa) from=1.8u to=2u
+meas tran powervdd avg pvdd from=1.8u to=2u
+meas tran powervddpa avg pvddpa from=1.8u to=2u
+let power = 1000*(powervdd + powervddpa)
+echo "power_mw = $&power"
+
+let d_main1 = v(x1.xmain.n1)
+let d_main2 = v(x1.xmain.n2) - v(x1.xmain.n1)
+let d_main3 = v(x1.xmain.n3) - v(x1.xmain.n2)
+let d_main4 = v(x1.dm) - v(x1.xmain.n3)
+let d_driver1 = v(x1.xdrv.n1)
+let d_driver2 = v(x1.dd) - v(x1.xdrv.n1)
+meas tran vds_main1 avg d_main1 from=1.8u to=2u
+meas tran vds_main2 avg d_main2 from=1.8u to=2u
+meas tran vds_main3 avg d_main3 from=1.8u to=2u
+meas tran vds_main4 avg d_main4 from=1.8u to=2u
+meas tran vds_driver1 avg d_driver1 from=1.8u to=2u
+meas tran vds_driver2 avg d_driver2 from=1.8u to=2u
+let main_ma = -1000*ivddpa
+let vdd_ma = -1000*ivdd
+echo "vds_main1_v = $&vds_main1"
+echo "vds_main2_v = $&vds_main2"
+echo "vds_main3_v = $&vds_main3"
+echo "vds_main4_v = $&vds_main4"
+echo "vds_driver1_v = $&vds_driver1"
+echo "vds_driver2_v = $&vds_driver2"
+echo "vddpa_current_ma = $&main_ma"
+echo "vdd_current_ma = $&vdd_ma"
+.endc
+.end

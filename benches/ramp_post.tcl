@@ -1,0 +1,115 @@
+lappend auto_path [file join [pwd] tcl]
+package require pameas
+
+set frequency 836.5e6
+set holdTime 100e-9
+set spanStart -20.0
+
+# DEVICES AS DRAIN SOURCE GATE
+set devices {
+    main1   {x1.xmain.n1 0 x1.gm}
+    main2   {x1.xmain.n2 x1.xmain.n1 x1.xmain.g2}
+    main3   {x1.xmain.n3 x1.xmain.n2 x1.xmain.g3}
+    main4   {x1.dm x1.xmain.n3 x1.xmain.g4}
+    driver1 {x1.xdrv.n1 0 x1.gd}
+    driver2 {x1.dd x1.xdrv.n1 x1.xdrv.g2}
+}
+
+set raw [pameas::read_raw [file join $env(SIGNOFF_DIR) ramp.raw]]
+set times [pameas::vector $raw time]
+set step [pameas::time_step $times]
+set perCycle [pameas::samples_per_cycle $step $frequency]
+set zero [lrepeat [llength $times] 0.0]
+
+proc node {name} {
+    global raw zero
+    if {$name eq "0"} {
+        return $zero
+    }
+    return [pameas::vector $raw v($name)]
+}
+
+proc trimmed {table first} {
+    dict map {key values} $table {lrange $values $first end}
+}
+
+# RF AND SUPPLIES PER CYCLE
+set hold [expr {int(ceil($holdTime * $frequency))}]
+set source [trimmed [pameas::cycles $times [node source] $frequency] $hold]
+set output [trimmed [pameas::cycles $times [node rfout] $frequency] $hold]
+set driver [trimmed [pameas::cycles $times [node x1.dd] $frequency] $hold]
+set supplies {}
+foreach {supply current} {vdd vvdd vddpa vvddpa} {
+    set volts [lindex [node $supply] 0]
+    set drawn [lmap value [pameas::vector $raw i($current)] {expr {-$value}}]
+    set mean [dict get [trimmed [pameas::cycle_stats $drawn $perCycle] $hold] mean]
+    lappend supplies [list $volts $mean]
+}
+
+set figures [pameas::ramp_figures $source $output $supplies 50.0 50.0 $spanStart]
+set first [dict get $figures first]
+set last [dict get $figures last]
+foreach name {p1db_dbm p1db_in_dbm gain_small_db ampm_deg pae_pct} {
+    puts [format "%s = %.4f" $name [dict get $figures $name]]
+}
+
+# DEVICE PEAKS FROM -20 DBM UP TO P1DB
+set vdsPairs {}
+set vgsPairs {}
+set vgdPairs {}
+set junctionPairs {}
+foreach {device terminals} $devices {
+    lassign $terminals drain sourceNode gate
+    set d [node $drain]
+    set s [node $sourceNode]
+    set g [node $gate]
+    set vds [trimmed [pameas::cycle_stats [pameas::difference $d $s] $perCycle] $hold]
+    set vgs [trimmed [pameas::cycle_stats [pameas::difference $g $s] $perCycle] $hold]
+    set vgd [trimmed [pameas::cycle_stats [pameas::difference $g $d] $perCycle] $hold]
+    set drainStats [trimmed [pameas::cycle_stats $d $perCycle] $hold]
+
+    set peak [pameas::peak [dict get $vds maximum] $first $last]
+    lappend vdsPairs $device $peak
+    puts [format "vds_peak_%s_v = %.4f" $device $peak]
+    lappend vgsPairs $device [expr {max([pameas::peak [dict get $vgs maximum] $first $last],
+                                        -[tcl::mathfunc::min {*}[lrange [dict get $vgs minimum] $first $last]])}]
+    lappend vgdPairs $device [expr {max([pameas::peak [dict get $vgd maximum] $first $last],
+                                        -[tcl::mathfunc::min {*}[lrange [dict get $vgd minimum] $first $last]])}]
+
+    # p-well on the source against deep n-well on the drain, deep n-well against substrate
+    lappend junctionPairs $device.pwell [expr {-[tcl::mathfunc::min {*}[lrange [dict get $vds minimum] $first $last]]}]
+    lappend junctionPairs $device.dnwell [expr {-[tcl::mathfunc::min {*}[lrange [dict get $drainStats minimum] $first $last]]}]
+}
+
+# LINEARIZER OVER THE WHOLE RAMP
+set lin [pameas::cycle_stats [node x1.lin] $perCycle]
+set vsg [pameas::cycle_stats [pameas::difference [node x1.lin] [node x1.xlin.mpg]] $perCycle]
+lappend junctionPairs linearizer.nwell [expr {-[tcl::mathfunc::min {*}[dict get $lin minimum]]}]
+set mpVsg [expr {max([tcl::mathfunc::max {*}[dict get $vsg maximum]], -[tcl::mathfunc::min {*}[dict get $vsg minimum]])}]
+
+foreach {figure pairs} [list vds_peak_v $vdsPairs vgs_peak_v $vgsPairs vgd_peak_v $vgdPairs junction_fwd_v $junctionPairs] {
+    lassign [pameas::worst max $pairs] where value
+    puts [format "%s = %.4f" $figure $value]
+    puts "# $figure is set by $where"
+}
+puts [format "mp_vsg_peak_v = %.4f" $mpVsg]
+
+# DRIVER BACK-OFF
+# Output P1dB of the driver over what it delivers at the PA's P1dB. Where the driver
+# does not compress by 1 dB within the ramp, the ramp's end gives a lower bound.
+set pin [dict get $figures pin]
+set driverGain [lmap a [dict get $driver amplitude] b [dict get $source amplitude] {expr {20.0 * log10($a / $b)}}]
+set atPa [pameas::at_index [dict get $driver amplitude] [dict get $figures position]]
+if {[catch {pameas::compression_index $pin $driverGain} result]} {
+    set own [lindex [dict get $driver amplitude] end]
+    puts "# driver_backoff_db is a lower bound: the driver does not compress by 1 dB within the ramp"
+} else {
+    set own [pameas::at_index [dict get $driver amplitude] [lindex $result 0]]
+}
+puts [format "driver_backoff_db = %.4f" [expr {20.0 * log10($own / $atPa)}]]
+
+# IMD3 ESTIMATE FROM THE RAMP'S OWN TABLES
+set table [pameas::envelope_table [dict get $source amplitude] [dict get $output amplitude] [dict get $figures phase] 0 [expr {[llength $pin] - 1}]]
+lassign [pameas::imd3 $table 50.0 [dict get $figures p1db_dbm]] tone dbc
+puts [format "imd3_est_dbc = %.4f" $dbc]
+puts "# imd3_est_dbc is an estimate from the ramp's AM-AM and AM-PM tables, not a two-tone run"

@@ -1,0 +1,98 @@
+Design notes
+============
+
+These notes keep each failure met while the first transistor cut was brought up,
+with its cause and the fix. Figures name the run that showed them. All of them
+come from the schematic, since no block is drawn yet.
+
+Lumped loss models
+------------------
+
+The plan modelled an inductor's Q with a fixed parallel resistor and a capacitor's
+with a fixed series one. Both give Q = 15 f0 / f, so they add damping above the
+band that a real part does not have, and K and B1 could pass falsely up to 6 GHz.
+
+We use frequency-shaped losses instead. An inductor is L in series with R parallel
+Lb, where R = 2 w0 L / 15 and Lb = R / w0, plus 0.5 ohm of DC resistance. A match
+capacitor is C in series with R parallel Cs, where R = 2 / (15 w0 C) and
+Cs = 7.5 C. Both have Q = 7.5 (x + 1/x) with x = f / f0, which is 15 at 836.5 MHz
+and higher at every other frequency. Lb carries the DC current, so no feed drops
+more than the 0.5 ohm allows. The effective L is 16/15 of L, and the effective C
+is 15/16 of C, at f0.
+
+Gain far over budget
+--------------------
+
+The first blocks put together gave 37.3 dB of small-signal gain at tt (a
+scratch S-parameter run of the whole PA), against a 26 dB budget. The input P1dB
+then sits near -20 dBm, at the start of the AM-PM span. The driver chain alone
+gave 17 to 19 dB, because nothing loaded its gate, and the main stage's 101 ohm
+damping resistor left it 3 dB over its own budget.
+
+Fix: the main-stage damping resistor is 39 ohm, and the driver gate now has its
+own damped bias network (77 ohm to a 10 pF bypass, then the isolation resistor
+to VGD1). The PA gives 27.7 dB at tt (``signoff sim signoff/pa.toml sparam
+--corner tt``).
+
+Oscillation near 2.2 GHz with the linearizer
+--------------------------------------------
+
+With the linearizer at the driver gate, K fell to -1.5 and S11 rose to 1.54 at
+2.23 GHz at tt, while pa_nolin was stable. The series resonance of LP with MP
+loads the gate inductively above 1.5 GHz, and the cascode driver's input then
+shows negative resistance. A resistor in series with the CG gate capacitor and a
+stiffer VLIN did not help.
+
+Fix: a 33 ohm gate stopper between the driver gate node and XM1's gate. K
+rose above 20 at tt.
+
+Output negative resistance at ss_hot
+------------------------------------
+
+At ss_hot, K and B1 went negative between 2.1 and 4.5 GHz, with |S22| up to 1.03.
+The main stack's output conductance turns negative there. Gate resistors in
+series with XM2 to XM4 made it worse.
+
+Fix: a snubber of 0.3 pF and 49 ohm from the top drain to VSS. It costs 0.05 dB
+at f0, and K stays above 8 at every corner in scratch S-parameter runs.
+
+Numerical ringing in the transient
+----------------------------------
+
+With no input, trapezoidal integration left bursts of up to 25 mV on RFOUT, which
+is 2.5 deg of phase at -20 dBm input. A ramp that started 30 dB too low (a
+wrong constant in the source, since fixed) showed it as random gain and phase.
+Gear integration is clean after the first cycles at about the same speed, so
+every transient bench uses ``method=gear``.
+
+Power-down operating point
+--------------------------
+
+The operating point with PD high does not converge. The driver's middle node
+floats up to about 1.6 V in power-down, held only by the CG device's
+subthreshold current and the p-well diode's leakage, and Newton iteration
+fails there. The fallback transient operating point then timed out in the
+function bench.
+
+Fix: the function bench starts from zero with ``uic`` and raises both supplies
+in 10 ns with PD high, which is a power-up. PD then falls at 50 ns as
+specified.
+
+Slow linearizer gate
+--------------------
+
+CP is about 54 pF, so MP's gate settles through its bias resistor and VLIN's
+source resistance. With one replica finger VLIN was 9 kohm, a 500 ns time
+constant, which is neither quasi-static for the ramp nor fast at wake-up. The
+replica now has ten fingers on 100 uA.
+
+Bias mirror error over corners
+------------------------------
+
+Each replica sits at Vds = Vgs while its CS device sits at a quarter or half of
+its supply. With L = 0.15 um the output conductance makes the CS current 25 to
+31 % high at ff_cold and 13 to 15 % low at ss_cold (bias-block bench, one finger
+of each stack on the bias), against a 10 % budget. A cascoded replica cannot
+reach the same Vds without a level shift, and the plan allows no amplifier in
+the bias. The error is left as it is. It shows in the quiescent bench as 12.3 mA
+at ss_hot and 14.9 mA at ff_cold from VDDPA.

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had only the
+specification and the plan. They worked cases by hand from the kit's model
+parameters and ran no simulation. A second reading of the plan and the
+specification added cases S1 to S4, also unsimulated. Every case that held is
+fixed in the circuits or benches below, and no limit was eased.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. A 52 nH output feed modelled as a series w0 L / 15 loss is 18 ohm
+       and drops 0.47 V of DC at 26 mA, all of it from the top device.
+       P1dB falls to 14.4 dBm at tt and 13.6 dBm at ss_hot.
+     - serious
+     - The loss of every lumped inductor is a resistor that an inductor
+       bypasses at DC, plus 0.5 ohm of DC resistance (see S2).
+     - quiescent prints the DC Vds of every stacked device. Rows p1db, pae.
+   * - R2. The kit's nfet_01v8 has no gate resistance or NQS model, so the
+       main gate is a lossless 1.5 pF. Gain nears 45 dB and input P1dB falls
+       below -20 dBm.
+     - serious
+     - A res_high_po damping resistor from the main CS gate to its
+       RF-grounded bias node.
+     - Rows gain and stability_k (sparam). The ramp errors when input P1dB
+       is below -20 dBm. Planted fault: the resistor left out.
+   * - R3. A 6 mA class-A driver saturates before the main stage, and at
+       ss_cold and 1.62 V it lacks 2 dB of swing.
+     - serious
+     - Driver sized at ss and 1.62 V, about 12 mA into about 80 ohm.
+     - ramp prints driver_backoff_db at every corner. Row p1db.
+   * - R4. Ladder taps that follow the supply but not Vgs leave the stack
+       unequal at the corners (M1 at 0.62 V at ss_cold, 3.0 V).
+     - serious
+     - Each ladder hangs from a diode-connected nfet at the stack's current
+       density, so each tap carries one Vgs.
+     - quiescent DC Vds at every corner. Row p1db at ss_cold.
+   * - R5. Peak Vds at 3.6 V was budgeted with the 3.3 V share, and the top
+       device takes the gate-capacitor division error (2.25 V at ff).
+     - serious
+     - Budget at 3.6 V. C2 to C4 sized for the spread of gm and MIM
+       capacitance.
+     - Row vds_peak at ff_cold.
+   * - R6. A linearizer biased at its C-V inflection corrects nothing, and
+       one biased on the wrong side adds AM-PM.
+     - serious
+     - VLIN about one swing off the inflection, on the side that opposes
+       the AM-PM of the PA without the linearizer.
+     - linearizer bench (ampm_ratio). Row ampm.
+   * - R7. A fraction of VDD moves MP's bias 90 mV across the supply range,
+       against a C-V transition about 35 mV wide.
+     - serious
+     - VLIN from a diode-connected pfet replica of MP on a copy of IREF.
+     - Row ampm at ss_hot and ss_cold. ramp prints mp_vsg_peak_v.
+   * - R8. An isolation resistor sized on the gate alone leaves the driver
+       off 0.94 us after PD falls, because the node also carries CP and the
+       input DC block.
+     - serious
+     - Each isolation resistor is sized from the whole capacitance of its
+       node.
+     - Rows function and function_typical.
+   * - R9. No IMD3 budget. Cubic compression alone gives -31.3 dBc at 0 deg
+       and -28.7 dBc at 6 deg of AM-PM.
+     - risk
+     - IMD3 budget of -35 dBc and a class-AB bias near its expansion point.
+     - ramp prints imd3_est_dbc (an estimate from the ramp's tables). The
+       measurement test holds the -31.3 dBc case.
+   * - R10. CP sized against MP alone keeps only 69 % of the steepening.
+     - minor
+     - CP at least 20 times the composite capacitance.
+     - linearizer bench.
+   * - R11. A ramp to +5 dBm puts about 3.4 V across MP's oxide and
+       forward-biases its n-well at ff_cold.
+     - minor
+     - The ramp ends at -3 dBm, about 4 dB past the highest input P1dB.
+     - ramp prints mp_vsg_peak_v. Row junction includes the n-well.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1. The isolated wells of the 1 mm main devices were not simulated.
+       Each p-well to deep n-well junction adds a few tenths of a pF across
+       drain and source, and each deep n-well loads its drain.
+     - serious
+     - Every stacked device carries the kit's p-well to deep n-well and deep
+       n-well to substrate diodes with estimated areas.
+     - Rows vds_peak, p1db, ampm, junction.
+   * - S2. A fixed parallel loss resistor gives Q = 15 f0 / f, so it adds
+       damping above the band that a real inductor does not, and K and B1
+       can pass falsely up to 6 GHz.
+     - serious
+     - Lumped losses are frequency-shaped so that Q is 15 at 836.5 MHz and
+       above 15 elsewhere (see the matching notes in design_notes).
+     - Rows stability_k and stability_b1.
+   * - S3. A 20 uA ladder with 30 kohm taps on 3 pF stack gates settles in
+       about 350 ns, against the 50 ns that makes the ramp quasi-static.
+     - serious
+     - The VDDPA ladder runs at about 150 uA.
+     - Row function. The model rows check the ramp against a constant
+       drive once the model exists.
+   * - S4. The model agreement rows pass any large negative error when the
+       figures are signed.
+     - serious
+     - Not built yet. The model bench will print absolute differences, with
+       the phase wrapped to +/-180 deg first, and its tests use errors of
+       both signs.
+     - Pending rows model_gain and model_phase.

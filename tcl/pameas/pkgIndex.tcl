@@ -1,0 +1,6 @@
+package ifneeded pameas 1.0 [list apply {{dir} {
+    foreach file {rawfile.tcl cycles.tcl ramp.tcl imd3.tcl} {
+        source [file join $dir $file]
+    }
+    package provide pameas 1.0
+}} $dir]

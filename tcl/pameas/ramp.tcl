@@ -1,0 +1,139 @@
+namespace eval pameas {}
+
+# WORST OF NAMED FIGURES
+# sense is max or min; pairs is a flat list of name value. Returns {name value}.
+proc pameas::worst {sense pairs} {
+    if {$sense ni {max min}} {
+        error "worst takes max or min, not $sense"
+    }
+    if {[llength $pairs] < 2 || [llength $pairs] % 2} {
+        error "worst needs name value pairs"
+    }
+    set bestName ""
+    set bestValue ""
+    foreach {name value} $pairs {
+        if {![string is double -strict $value]} {
+            error "figure $name is not a number: $value"
+        }
+        if {$bestName eq "" ||
+            ($sense eq "max" && $value > $bestValue) ||
+            ($sense eq "min" && $value < $bestValue)} {
+            set bestName $name
+            set bestValue $value
+        }
+    }
+    return [list $bestName $bestValue]
+}
+
+# COMPRESSION POINT
+# pin and gain are per-cycle lists in rising drive. The reference gain is the mean
+# over the first referenceDb of drive. Returns the fractional cycle index at which
+# the gain first falls 1 dB below it, by linear interpolation.
+proc pameas::compression_index {pin gain {referenceDb 1.0} {drop 1.0}} {
+    set count [llength $pin]
+    if {$count < 4} {
+        error "too few cycles to find compression"
+    }
+    set start [lindex $pin 0]
+    set sum 0.0
+    set used 0
+    foreach p $pin g $gain {
+        if {$p > $start + $referenceDb} {
+            break
+        }
+        set sum [expr {$sum + $g}]
+        incr used
+    }
+    set reference [expr {$sum / $used}]
+    set target [expr {$reference - $drop}]
+    for {set index 1} {$index < $count} {incr index} {
+        set now [lindex $gain $index]
+        if {$now <= $target} {
+            set before [lindex $gain [expr {$index - 1}]]
+            if {$before <= $target} {
+                return [list [expr {$index - 1}] $reference]
+            }
+            set fraction [expr {($before - $target) / ($before - $now)}]
+            return [list [expr {$index - 1 + $fraction}] $reference]
+        }
+    }
+    error "the ramp never compresses by $drop dB"
+}
+
+proc pameas::at_index {values position} {
+    set low [expr {int(floor($position))}]
+    set fraction [expr {$position - $low}]
+    set high [expr {min($low + 1, [llength $values] - 1)}]
+    set a [lindex $values $low]
+    set b [lindex $values $high]
+    return [expr {$a + $fraction * ($b - $a)}]
+}
+
+# INDEX RANGE OF A DRIVE SPAN
+proc pameas::span {pin from to} {
+    set first -1
+    set last -1
+    set index 0
+    foreach p $pin {
+        if {$p >= $from && $p <= $to} {
+            if {$first < 0} {
+                set first $index
+            }
+            set last $index
+        }
+        incr index
+    }
+    if {$first < 0} {
+        error "no cycle lies between [format %.2f $from] and [format %.2f $to] dBm"
+    }
+    return [list $first $last]
+}
+
+# RAMP FIGURES
+# source: per-cycle table of the open-circuit source voltage behind sourceOhms.
+# output: per-cycle table of the load voltage across loadOhms.
+# supplies: list of {volts meanCurrentList} whose product is drawn power.
+# spanStart: drive (dBm) where AM-PM and the peaks begin.
+proc pameas::ramp_figures {source output supplies sourceOhms loadOhms spanStart} {
+    set pin [lmap a [dict get $source amplitude] {dbm_available $a $sourceOhms}]
+    set pout [lmap a [dict get $output amplitude] {dbm_delivered $a $loadOhms}]
+    set gain [lmap o $pout i $pin {expr {$o - $i}}]
+    lassign [compression_index $pin $gain] position reference
+
+    set pinCompressed [at_index $pin $position]
+    set poutCompressed [at_index $pout $position]
+    if {$pinCompressed < $spanStart} {
+        error "input P1dB [format %.2f $pinCompressed] dBm lies below the $spanStart dBm start of the AM-PM span"
+    }
+    set phase [phase_difference [dict get $output phase] [dict get $source phase]]
+    lassign [span $pin $spanStart $pinCompressed] first last
+    set window [lrange $phase $first $last]
+    set ampm [expr {[tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]}]
+
+    # supply power averaged over eleven cycles about P1dB
+    set centre [expr {int(round($position))}]
+    set low [expr {max(0, $centre - 5)}]
+    set high [expr {min([llength $pin] - 1, $centre + 5)}]
+    set drawn 0.0
+    foreach supply $supplies {
+        lassign $supply volts currents
+        set part [lrange $currents $low $high]
+        set average [expr {[tcl::mathop::+ {*}$part] / [llength $part]}]
+        set drawn [expr {$drawn + $volts * $average}]
+    }
+    if {$drawn <= 0} {
+        error "supplies draw no power at P1dB"
+    }
+    set added [expr {1e-3 * (pow(10.0, $poutCompressed / 10.0) - pow(10.0, $pinCompressed / 10.0))}]
+    set pae [expr {100.0 * $added / $drawn}]
+
+    return [dict create p1db_dbm $poutCompressed p1db_in_dbm $pinCompressed \
+                gain_small_db $reference ampm_deg $ampm pae_pct $pae \
+                position $position first $first last $last \
+                pin $pin pout $pout phase $phase]
+}
+
+# PEAK OF A PER-CYCLE LIST OVER A SPAN
+proc pameas::peak {values first last} {
+    return [tcl::mathfunc::max {*}[lrange $values $first $last]]
+}

@@ -1,0 +1,223 @@
+package require pameas
+source [file join $casesDir synthetic.tcl]
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "[format %.6g $value] is not within $tolerance of [format %.6g $expected]"
+}
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    if {![string match $pattern $message]} {
+        return "wrong error: $message"
+    }
+    return ok
+}
+
+# KNOWN SINES FROM NGSPICE
+set sinesRaw [file join $workDir sines.raw]
+set here [pwd]
+cd $workDir
+exec ngspice -b [file join $casesDir sines.sp] > sines.log 2>@1
+cd $here
+
+set sines [pameas::read_raw $sinesRaw]
+set stamps [pameas::vector $sines time]
+set leading [pameas::cycles $stamps [pameas::vector $sines v(a)] 836.5e6]
+set lagging [pameas::cycles $stamps [pameas::vector $sines b] 836.5e6]
+
+test sine-amplitude {0.5 V sine reads 0.5 V in every cycle} -body {
+    near [tcl::mathfunc::min {*}[dict get $leading amplitude]] 0.5 1e-3
+} -result ok
+
+test sine-phase-positive {sin phase +40 deg reads -50 deg in cosine phase} -body {
+    near [lindex [dict get $leading phase] 100] -50.0 0.05
+} -result ok
+
+test sine-phase-negative {sin phase -40 deg reads -130 deg} -body {
+    near [lindex [dict get $lagging phase] 100] -130.0 0.05
+} -result ok
+
+test sine-phase-difference-sign {a leads b by 80 deg, b lags a by 80 deg} -body {
+    set ahead [lindex [pameas::phase_difference [dict get $leading phase] [dict get $lagging phase]] 50]
+    set behind [lindex [pameas::phase_difference [dict get $lagging phase] [dict get $leading phase]] 50]
+    list [near $ahead 80.0 0.05] [near $behind -80.0 0.05]
+} -result {ok ok}
+
+test sine-gain-factor-two {a is twice b, so 6.02 dB} -body {
+    set ratio [expr {[lindex [dict get $leading amplitude] 10] / [lindex [dict get $lagging amplitude] 10]}]
+    near [expr {20.0 * log10($ratio)}] 6.0206 0.01
+} -result ok
+
+test sine-power {0.5 V across 50 ohm is 3.98 dBm delivered, -2.04 dBm available} -body {
+    list [near [pameas::dbm_delivered 0.5 50] 3.979 0.001] [near [pameas::dbm_available 0.5 50] -2.041 0.001]
+} -result {ok ok}
+
+test sine-mean-extremes {mean near 0, max and min near the amplitude} -body {
+    list [near [lindex [dict get $leading mean] 20] 0.0 1e-3] \
+        [near [lindex [dict get $leading maximum] 20] 0.5 5e-3] \
+        [near [lindex [dict get $leading minimum] 20] -0.5 5e-3]
+} -result {ok ok ok}
+
+# BROKEN INPUTS
+test missing-node {a node the file lacks is an error, not zeros} -body {
+    fails {pameas::vector $sines v(nowhere)} {*missing*}
+} -result ok
+
+test truncated-file {a raw file cut short is an error} -body {
+    set cut [file join $workDir truncated.raw]
+    synthetic::truncate $sinesRaw $cut 0.6
+    fails {pameas::read_raw $cut} {*truncated*}
+} -result ok
+
+test garbled-header {a header without its counts is an error} -body {
+    set bad [file join $workDir garbled.raw]
+    set channel [open $bad wb]
+    puts -nonewline $channel "Title: x\nVariables:\nBinary:\n"
+    close $channel
+    fails {pameas::read_raw $bad} {*garbled*}
+} -result ok
+
+test missing-file {a raw file that is not there is an error} -body {
+    fails {pameas::read_raw [file join $workDir absent.raw]} {*does not exist*}
+} -result ok
+
+test off-grid-step {a time step off the carrier grid is an error} -body {
+    fails {pameas::samples_per_cycle 3.735e-11 836.5e6} {*whole fraction*}
+} -result ok
+
+# RAMP WITH A KNOWN COMPRESSION POINT
+# Rapp limiter of smoothness 3 compresses 1 dB at u = (10^0.3 - 1)^(1/6).
+set onset [expr {pow(pow(10.0, 0.3) - 1.0, 1.0 / 6.0)}]
+set gainFactor 5.0
+set saturation 1.0
+set expectedOutAmplitude [expr {$saturation * $onset * pow(10.0, -0.05)}]
+set expectedP1db [pameas::dbm_delivered $expectedOutAmplitude 50]
+set expectedInAmplitude [expr {$onset * $saturation / $gainFactor}]
+set expectedIn [pameas::dbm_available $expectedInAmplitude 50]
+
+proc ramp_case {name gainFactor saturation phaseMax supplyAmps} {
+    global workDir
+    set path [file join $workDir $name.raw]
+    synthetic::ramp $path $gainFactor $saturation $phaseMax -30.0 0.0 600 $supplyAmps
+    set raw [pameas::read_raw $path]
+    set stamps [pameas::vector $raw time]
+    set source [pameas::cycles $stamps [pameas::vector $raw v(source)] 836.5e6]
+    set output [pameas::cycles $stamps [pameas::vector $raw v(rfout)] 836.5e6]
+    set supply [pameas::cycles $stamps [pameas::vector $raw i(vpa)] 836.5e6]
+    return [pameas::ramp_figures $source $output [list [list 3.3 [dict get $supply mean]]] 50 50 -20.0]
+}
+
+set lagRamp [ramp_case lag $gainFactor $saturation -10.0 0.04]
+set leadRamp [ramp_case lead $gainFactor $saturation 10.0 0.04]
+
+test ramp-p1db {output P1dB of a Rapp limiter} -body {
+    near [dict get $lagRamp p1db_dbm] $expectedP1db 0.1
+} -result ok
+
+test ramp-input-p1db {input P1dB of a Rapp limiter} -body {
+    near [dict get $lagRamp p1db_in_dbm] $expectedIn 0.15
+} -result ok
+
+test ramp-small-signal-gain {a voltage gain of 5 reads 20.0 dB (available input power counts 4x)} -body {
+    near [dict get $lagRamp gain_small_db] [expr {20.0 * log10(2.0 * $gainFactor)}] 0.05
+} -result ok
+
+test ramp-gain-factor-two {doubling the gain moves input P1dB down 6.02 dB and keeps output P1dB} -body {
+    set double [ramp_case double [expr {2.0 * $gainFactor}] $saturation -10.0 0.04]
+    list [near [expr {[dict get $lagRamp p1db_in_dbm] - [dict get $double p1db_in_dbm]}] 6.02 0.1] \
+        [near [dict get $double p1db_dbm] [dict get $lagRamp p1db_dbm] 0.05]
+} -result {ok ok}
+
+# phase runs phaseMax*u^2/(1+u^2) from -20 dBm up to P1dB
+set uStart [expr {$gainFactor * sqrt(8.0 * 50.0 * 1e-3 * pow(10.0, -2.0)) / $saturation}]
+set expectedAmpm [expr {10.0 * ($onset * $onset / (1.0 + $onset * $onset) - $uStart * $uStart / (1.0 + $uStart * $uStart))}]
+
+test ramp-ampm-lag {AM-PM of a lagging phase is its peak-to-peak size} -body {
+    near [dict get $lagRamp ampm_deg] $expectedAmpm 0.1
+} -result ok
+
+test ramp-ampm-lead {AM-PM of a leading phase is the same size} -body {
+    near [dict get $leadRamp ampm_deg] $expectedAmpm 0.1
+} -result ok
+
+test ramp-phase-sign {the phase falls for a lag and rises for a lead} -body {
+    set first [dict get $lagRamp first]
+    set last [dict get $lagRamp last]
+    set lagMove [expr {[lindex [dict get $lagRamp phase] $last] - [lindex [dict get $lagRamp phase] $first]}]
+    set leadMove [expr {[lindex [dict get $leadRamp phase] $last] - [lindex [dict get $leadRamp phase] $first]}]
+    list [expr {$lagMove < -1.0}] [expr {$leadMove > 1.0}]
+} -result {1 1}
+
+test ramp-pae {PAE from output, available input and a fixed 40 mA at 3.3 V} -body {
+    set out [expr {1e-3 * pow(10.0, [dict get $lagRamp p1db_dbm] / 10.0)}]
+    set in [expr {1e-3 * pow(10.0, [dict get $lagRamp p1db_in_dbm] / 10.0)}]
+    near [dict get $lagRamp pae_pct] [expr {100.0 * ($out - $in) / (3.3 * 0.04)}] 0.05
+} -result ok
+
+test ramp-never-compresses {a linear ramp is an error, never a figure} -body {
+    fails {ramp_case linear $gainFactor 0 0.0 0.04} {*never compresses*}
+} -result ok
+
+test ramp-compresses-early {input P1dB below the -20 dBm span start is an error} -body {
+    fails {ramp_case early [expr {100.0 * $gainFactor}] $saturation 0.0 0.04} {*below the -20*}
+} -result ok
+
+# WORST PICK
+test worst-max-both-orders {largest wins whichever comes first} -body {
+    list [pameas::worst max {ss_hot 1.7 ff_cold 1.9}] [pameas::worst max {ff_cold 1.9 ss_hot 1.7}]
+} -result {{ff_cold 1.9} {ff_cold 1.9}}
+
+test worst-min-both-orders {smallest wins whichever comes first} -body {
+    list [pameas::worst min {tt 16.2 ss_hot 14.6}] [pameas::worst min {ss_hot 14.6 tt 16.2}]
+} -result {{ss_hot 14.6} {ss_hot 14.6}}
+
+test worst-negative {signs are kept in the pick} -body {
+    pameas::worst max {tt -35.0 ss_cold -31.0 ff_cold -33.0}
+} -result {ss_cold -31.0}
+
+test worst-garbled {a value that is not a number is an error} -body {
+    fails {pameas::worst max {tt 1.0 ss_hot nan?}} {*not a number*}
+} -result ok
+
+# TWO-TONE IMD3 FROM A TABLE
+proc cubic_table {gain cubic top} {
+    set rows {}
+    for {set index 1} {$index <= 400} {incr index} {
+        set a [expr {$top * $index / 400.0}]
+        lappend rows [list $a [expr {$gain * $a + $cubic * $a * $a * $a}] 0.0]
+    }
+    return $rows
+}
+
+test imd3-cubic-known {tones of a on g*r + c*r^3 give c*a^3 over g*a + 3*c*a^3} -body {
+    set table [cubic_table 10.0 -0.5 1.0]
+    lassign [pameas::two_tone $table 0.1] tone dbc
+    set expected [expr {20.0 * log10(0.5 * 0.001 / (1.0 - 3.0 * 0.5 * 0.001))}]
+    list [near $tone 0.9985 1e-3] [near $dbc $expected 0.1]
+} -result {ok ok}
+
+test imd3-cubic-at-p1db-backoff {cubic compression alone gives about -31.3 dBc with tones 6 dB below P1dB} -body {
+    # r - c r^3 compresses 1 dB where 1 - c r^2 = 10^(-1/20)
+    set cubic [expr {1.0 - pow(10.0, -0.05)}]
+    set table [cubic_table 1.0 [expr {-$cubic}] 1.2]
+    set p1db [pameas::dbm_delivered [expr {pow(10.0, -0.05)}] 50]
+    lassign [pameas::imd3 $table 50 $p1db] tone dbc
+    list [near [pameas::dbm_delivered $tone 50] [expr {$p1db - 6.0}] 0.01] [near $dbc -31.3 0.5]
+} -result {ok ok}
+
+test imd3-phase-adds {AM-PM makes IMD3 worse than AM-AM alone} -body {
+    set plain [cubic_table 10.0 -0.5 1.0]
+    set turned [lmap row $plain {list [lindex $row 0] [lindex $row 1] [expr {-20.0 * [lindex $row 0]}]}]
+    set a [lindex [pameas::two_tone $plain 0.2] 1]
+    set b [lindex [pameas::two_tone $turned 0.2] 1]
+    expr {$b > $a + 1.0}
+} -result 1
+
+test imd3-beyond-table {a drive past the table's end is an error, not an extrapolation} -body {
+    fails {pameas::lookup [cubic_table 10.0 -0.5 1.0] 2.0} {*above the table*}
+} -result ok
