@@ -1,11 +1,12 @@
 digstack wake-up from power-down under a -15 dBm carrier
-.option num_threads=1 interp method=gear
+.option num_threads=1 interp
 .include $ROOT/cells/pa.spice
 .include $ROOT/benches/supplies.spice
 
 * POWER-UP
 * The supplies rise in 10 ns with PD high and the run starts from zero (uic),
-* because the operating point with every stack off does not converge.
+* because the operating point with every stack off does not converge. Gear
+* integration stalls on this start, so this bench keeps the trapezoidal rule.
 vvdd VDD 0 pwl(0 0 10n {vdd})
 vvddpa VDDPA 0 pwl(0 0 10n {vdd_pa})
 

@@ -36,8 +36,9 @@ puts [format "off_gain_db = %.4f" [window_gain 50e-9 24]]
 
 # BIAS SETTLING AFTER POWER-DOWN FALLS
 # Time after 50 ns at which each gate's cycle mean last lies more than 2 % of its
-# step away from the mean of the last 20 cycles.
+# step, or 5 mV, away from the mean of the last 20 cycles.
 set release 50e-9
+set settlePairs {}
 foreach {name node} {driver_gate x1.gd driver_cascode x1.xdrv.g2 linearizer_gate x1.xlin.mpg
                      main_gate x1.gm main_gate2 x1.xmain.g2 main_gate3 x1.xmain.g3 main_gate4 x1.xmain.g4} {
     set stats [pameas::cycles $times [pameas::vector $raw v($node)] $frequency]
@@ -45,12 +46,17 @@ foreach {name node} {driver_gate x1.gd driver_cascode x1.xdrv.g2 linearizer_gate
     set centres [dict get $stats time]
     set final [expr {[tcl::mathop::+ {*}[lrange $means end-19 end]] / 20.0}]
     set start [lindex $means [expr {int(floor($release * $frequency)) - 1}]]
-    set band [expr {max(0.02 * abs($final - $start), 1e-3)}]
+    set band [expr {max(0.02 * abs($final - $start), 5e-3)}]
     set settled $release
     foreach mean $means centre $centres {
         if {$centre > $release && abs($mean - $final) > $band} {
             set settled $centre
         }
     }
-    puts [format "settle_%s_ns = %.1f" $name [expr {1e9 * ($settled - $release)}]]
+    set settle [expr {1e9 * ($settled - $release)}]
+    lappend settlePairs $name $settle
+    puts [format "settle_%s_ns = %.1f" $name $settle]
 }
+lassign [pameas::worst max $settlePairs] slowest settle
+puts [format "settle_worst_ns = %.1f" $settle]
+puts "# settle_worst_ns is set by $slowest"

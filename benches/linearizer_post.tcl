@@ -27,6 +27,9 @@ foreach {name node} {with rfout without rfout2} {
     set figures [pameas::ramp_figures $source $output $supplies 50.0 50.0 -20.0]
     set ampm($name) [dict get $figures ampm_deg]
     puts [format "ampm_%s_deg = %.4f" $name $ampm($name)]
+    set phase [dict get $figures phase]
+    set shift [expr {[lindex $phase [dict get $figures last]] - [lindex $phase [dict get $figures first]]}]
+    puts [format "phase_shift_%s_deg = %.4f" $name $shift]
     puts [format "p1db_%s_dbm = %.4f" $name [dict get $figures p1db_dbm]]
 }
 puts [format "ampm_ratio = %.4f" [expr {$ampm(without) / $ampm(with)}]]

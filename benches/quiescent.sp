@@ -31,20 +31,14 @@ let d_main3 = v(x1.xmain.n3) - v(x1.xmain.n2)
 let d_main4 = v(x1.dm) - v(x1.xmain.n3)
 let d_driver1 = v(x1.xdrv.n1)
 let d_driver2 = v(x1.dd) - v(x1.xdrv.n1)
-meas tran vds_main1 avg d_main1 from=1.8u to=2u
-meas tran vds_main2 avg d_main2 from=1.8u to=2u
-meas tran vds_main3 avg d_main3 from=1.8u to=2u
-meas tran vds_main4 avg d_main4 from=1.8u to=2u
-meas tran vds_driver1 avg d_driver1 from=1.8u to=2u
-meas tran vds_driver2 avg d_driver2 from=1.8u to=2u
+meas tran vds_main1_v avg d_main1 from=1.8u to=2u
+meas tran vds_main2_v avg d_main2 from=1.8u to=2u
+meas tran vds_main3_v avg d_main3 from=1.8u to=2u
+meas tran vds_main4_v avg d_main4 from=1.8u to=2u
+meas tran vds_driver1_v avg d_driver1 from=1.8u to=2u
+meas tran vds_driver2_v avg d_driver2 from=1.8u to=2u
 let main_ma = -1000*ivddpa
 let vdd_ma = -1000*ivdd
-echo "vds_main1_v = $&vds_main1"
-echo "vds_main2_v = $&vds_main2"
-echo "vds_main3_v = $&vds_main3"
-echo "vds_main4_v = $&vds_main4"
-echo "vds_driver1_v = $&vds_driver1"
-echo "vds_driver2_v = $&vds_driver2"
 echo "vddpa_current_ma = $&main_ma"
 echo "vdd_current_ma = $&vdd_ma"
 .endc

@@ -3,7 +3,7 @@
 * SIGNAL PATH
 * The linearizer and its inductor are left out, and the input match pads the gate
 * with a capacitor in their place.
-xin RFIN gd VSS pa_match_in lseries=1.1 wpad=30
+xin RFIN gd VSS pa_match_in series_length=1.1 pad_width=30
 xdrv gd dd vgd1 vgdc VSS pa_driver
 xinter dd gm VDD VSS pa_match_inter
 xmain gm dm vgm1 vgm2 vgm3 vgm4 VSS pa_main

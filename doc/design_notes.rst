@@ -65,6 +65,16 @@ wrong constant in the source, since fixed) showed it as random gain and phase.
 Gear integration is clean after the first cycles at about the same speed, so
 every transient bench uses ``method=gear``.
 
+Gear stalls on the power-up start
+---------------------------------
+
+The function bench starts from zero and powers up (below). With Gear
+integration it slowed to hundreds of microseconds of CPU per step after PD fell
+and finally stopped with "timestep too small" at 83 ns, naming the output
+snubber's node. The same deck with the trapezoidal rule ran 120 ns in 38 s.
+The function bench therefore keeps the trapezoidal rule. Its gain is an average
+over 50 cycles at -15 dBm, where the ringing above is 30 dB down.
+
 Power-down operating point
 --------------------------
 
@@ -96,3 +106,15 @@ of each stack on the bias), against a 10 % budget. A cascoded replica cannot
 reach the same Vds without a level shift, and the plan allows no amplifier in
 the bias. The error is left as it is. It shows in the quiescent bench as 12.3 mA
 at ss_hot and 14.9 mA at ff_cold from VDDPA.
+
+Bias settling after power-down
+------------------------------
+
+The function bench at tt (``signoff sim signoff/pa.toml function --corner
+tt``) shows the driver gate settling in 444 ns and MP's gate in 599 ns after PD
+falls, against the plan's 50 ns. The driver gate node carries CP, about 54 pF,
+and charges through the isolation and damping resistors from the replica, while
+MP's gate relaxes through its bias resistor and VLIN. The stack gates follow as
+the driver's gain settles. The function row at 1 us is met (27.0 dB), but the
+project's bias_settling row is not, and stands in the pending list. A smaller
+MP with a smaller CP, or a CP precharged in power-down, is the likely fix.

@@ -31,8 +31,10 @@ First review
      - serious
      - A res_high_po damping resistor from the main CS gate to its
        RF-grounded bias node.
-     - Rows gain and stability_k (sparam). The ramp errors when input P1dB
-       is below -20 dBm. Planted fault: the resistor left out.
+     - Rows gain and stability_k (sparam), and the project's own row
+       gain_ceiling (at most 35 dB, so that input P1dB stays above -20 dBm).
+       The ramp errors when input P1dB is below -20 dBm. Planted fault: the
+       resistor and its bypass left out, caught by gain_ceiling.
    * - R3. A 6 mA class-A driver saturates before the main stage, and at
        ss_cold and 1.62 V it lacks 2 dB of swing.
      - serious
@@ -101,7 +103,8 @@ Second review
      - serious
      - Every stacked device carries the kit's p-well to deep n-well and deep
        n-well to substrate diodes with estimated areas.
-     - Rows vds_peak, p1db, ampm, junction.
+     - Rows vds_peak, p1db, ampm, junction. The check that the extracted
+       driver carries each well once waits for the layout.
    * - S2. A fixed parallel loss resistor gives Q = 15 f0 / f, so it adds
        damping above the band that a real inductor does not, and K and B1
        can pass falsely up to 6 GHz.
@@ -112,9 +115,11 @@ Second review
    * - S3. A 20 uA ladder with 30 kohm taps on 3 pF stack gates settles in
        about 350 ns, against the 50 ns that makes the ramp quasi-static.
      - serious
-     - The VDDPA ladder runs at about 150 uA.
-     - Row function. The model rows check the ramp against a constant
-       drive once the model exists.
+     - The VDDPA ladder runs at 180 uA, so its taps are about 3.2 kohm.
+     - The function bench prints each gate's settling time and the project's
+       own row bias_settling holds the slowest to 50 ns. It is still missed
+       (the driver gate, see the design notes) and stands in the pending
+       list.
    * - S4. The model agreement rows pass any large negative error when the
        figures are signed.
      - serious
