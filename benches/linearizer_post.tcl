@@ -9,21 +9,12 @@ set times [pameas::vector $raw time]
 set perCycle [pameas::samples_per_cycle [pameas::time_step $times] $frequency]
 set hold [expr {int(ceil($holdTime * $frequency))}]
 
-proc trimmed {table first} {
-    dict map {key values} $table {lrange $values $first end}
-}
-
-set source [trimmed [pameas::cycles $times [pameas::vector $raw v(source)] $frequency] $hold]
-set supplies {}
-foreach {supply current} {vdd vvdd vddpa vvddpa} {
-    set volts [lindex [pameas::vector $raw v($supply)] 0]
-    set drawn [lmap value [pameas::vector $raw i($current)] {expr {-$value}}]
-    lappend supplies [list $volts [dict get [trimmed [pameas::cycle_stats $drawn $perCycle] $hold] mean]]
-}
+set source [pameas::trimmed [pameas::cycles $times [pameas::vector $raw v(source)] $frequency] $hold]
+set supplies [pameas::supply_means $raw {vdd vvdd vddpa vvddpa} $perCycle $hold]
 
 # PAE is not read here, because the two amplifiers share the supplies
 foreach {name node} {with rfout without rfout2} {
-    set output [trimmed [pameas::cycles $times [pameas::vector $raw v($node)] $frequency] $hold]
+    set output [pameas::trimmed [pameas::cycles $times [pameas::vector $raw v($node)] $frequency] $hold]
     set figures [pameas::ramp_figures $source $output $supplies 50.0 50.0 -20.0]
     set ampm($name) [dict get $figures ampm_deg]
     puts [format "ampm_%s_deg = %.4f" $name $ampm($name)]

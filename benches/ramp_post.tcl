@@ -29,22 +29,12 @@ proc node {name} {
     return [pameas::vector $raw v($name)]
 }
 
-proc trimmed {table first} {
-    dict map {key values} $table {lrange $values $first end}
-}
-
 # RF AND SUPPLIES PER CYCLE
 set hold [expr {int(ceil($holdTime * $frequency))}]
-set source [trimmed [pameas::cycles $times [node source] $frequency] $hold]
-set output [trimmed [pameas::cycles $times [node rfout] $frequency] $hold]
-set driver [trimmed [pameas::cycles $times [node x1.dd] $frequency] $hold]
-set supplies {}
-foreach {supply current} {vdd vvdd vddpa vvddpa} {
-    set volts [lindex [node $supply] 0]
-    set drawn [lmap value [pameas::vector $raw i($current)] {expr {-$value}}]
-    set mean [dict get [trimmed [pameas::cycle_stats $drawn $perCycle] $hold] mean]
-    lappend supplies [list $volts $mean]
-}
+set source [pameas::trimmed [pameas::cycles $times [node source] $frequency] $hold]
+set output [pameas::trimmed [pameas::cycles $times [node rfout] $frequency] $hold]
+set driver [pameas::trimmed [pameas::cycles $times [node x1.dd] $frequency] $hold]
+set supplies [pameas::supply_means $raw {vdd vvdd vddpa vvddpa} $perCycle $hold]
 
 set figures [pameas::ramp_figures $source $output $supplies 50.0 50.0 $spanStart]
 set first [dict get $figures first]
@@ -63,10 +53,10 @@ foreach {device terminals} $devices {
     set d [node $drain]
     set s [node $sourceNode]
     set g [node $gate]
-    set vds [trimmed [pameas::cycle_stats [pameas::difference $d $s] $perCycle] $hold]
-    set vgs [trimmed [pameas::cycle_stats [pameas::difference $g $s] $perCycle] $hold]
-    set vgd [trimmed [pameas::cycle_stats [pameas::difference $g $d] $perCycle] $hold]
-    set drainStats [trimmed [pameas::cycle_stats $d $perCycle] $hold]
+    set vds [pameas::trimmed [pameas::cycle_stats [pameas::difference $d $s] $perCycle] $hold]
+    set vgs [pameas::trimmed [pameas::cycle_stats [pameas::difference $g $s] $perCycle] $hold]
+    set vgd [pameas::trimmed [pameas::cycle_stats [pameas::difference $g $d] $perCycle] $hold]
+    set drainStats [pameas::trimmed [pameas::cycle_stats $d $perCycle] $hold]
 
     set peak [pameas::peak [dict get $vds maximum] $first $last]
     lappend vdsPairs $device $peak

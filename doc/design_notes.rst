@@ -118,3 +118,18 @@ MP's gate relaxes through its bias resistor and VLIN. The stack gates follow as
 the driver's gain settles. The function row at 1 us is met (27.0 dB), but the
 project's bias_settling row is not, and stands in the pending list. A smaller
 MP with a smaller CP, or a CP precharged in power-down, is the likely fix.
+
+Linearizer side and size of the correction
+------------------------------------------
+
+MP's C-V inflection sits at Vsg 0.91 V at tt, and its transition is about 0.5 V
+wide, not the 35 mV the plan assumed. MP swings about 0.1 V at the driver gate
+when the PA compresses, so MP works on a nearly straight part of the curve and
+the correction is small. The linearizer bench at tt (``signoff sim
+signoff/pa.toml linearizer --corner tt``) shows pa_nolin's output phase falling
+0.81 deg from -20 dBm to P1dB, and 1.57 deg peak to peak. With VLIN 0.21 V on
+the inversion side of the inflection the net shift is 0.00 deg and the peak to
+peak 1.22 deg, so that side opposes pa_nolin's AM-PM as it should. The ratio is
+1.29, short of the stretch target of 2. The gate swing is set by the driver's
+voltage gain (about 8), so a larger correction needs a lower driver voltage
+gain or a narrower C-V transition.

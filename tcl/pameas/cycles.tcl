@@ -117,3 +117,21 @@ proc pameas::cycle_stats {values perCycle} {
     }
     return [dict create mean $mean maximum $maximum minimum $minimum]
 }
+
+# DROP THE FIRST CYCLES OF EVERY LIST IN A TABLE
+proc pameas::trimmed {table first} {
+    dict map {key values} $table {lrange $values $first end}
+}
+
+# SUPPLY VOLTS AND PER-CYCLE MEAN CURRENT
+# pairs is a list of supply node and source name; the source's current is negated
+# so that drawn power is positive.
+proc pameas::supply_means {raw pairs perCycle first} {
+    set supplies {}
+    foreach {supply source} $pairs {
+        set volts [lindex [vector $raw v($supply)] 0]
+        set drawn [lmap value [vector $raw i($source)] {expr {-$value}}]
+        lappend supplies [list $volts [dict get [trimmed [cycle_stats $drawn $perCycle] $first] mean]]
+    }
+    return $supplies
+}
