@@ -3,7 +3,9 @@ Design notes
 
 These notes keep each failure met while the first transistor cut was brought up,
 with its cause and the fix. Figures name the run that showed them. All of them
-come from the schematic, since no block is drawn yet.
+come from the schematic, since no block is drawn yet. A "scratch run" is a
+plain ngspice deck run outside signoff, without the kit's compatibility mode
+(see the last note), so its figures are indicative only.
 
 Lumped loss models
 ------------------
@@ -54,7 +56,8 @@ The main stack's output conductance turns negative there. Gate resistors in
 series with XM2 to XM4 made it worse.
 
 Fix: a snubber of 0.3 pF and 49 ohm from the top drain to VSS. It costs 0.05 dB
-at f0, and K stays above 8 at every corner in scratch S-parameter runs.
+at f0. In the whole sign-off run K is at least 57 at every corner and B1 stays
+positive.
 
 Numerical ringing in the transient
 ----------------------------------
@@ -133,3 +136,27 @@ peak 1.22 deg, so that side opposes pa_nolin's AM-PM as it should. The ratio is
 1.29, short of the stretch target of 2. The gate swing is set by the driver's
 voltage gain (about 8), so a larger correction needs a lower driver voltage
 gain or a narrower C-V transition.
+
+Block benches without the kit's compatibility mode
+--------------------------------------------------
+
+The block benches and the scratch runs used plain ngspice, while signoff runs
+every deck with the kit's settings (``ngbehavior=hsa`` among them). The same
+deck then gives different figures. At ff_cold the ramp's small-signal gain was
+30.7 dB in a scratch run and 31.8 dB under signoff, and output P1dB 16.5 dBm
+against 12.9 dBm. Only figures from ``signoff sim`` or ``signoff run`` are
+quoted in the README. A scratch deck must copy signoff's ``.spiceinit`` into its
+run folder.
+
+Soft compression at ff_cold
+---------------------------
+
+In the whole sign-off run of commit 8678b8f the ramp at ff_cold gives an output
+P1dB of 12.9 dBm, against the 14 dBm limit, although the stage saturates near
+18.5 dBm. The gain falls steadily from 31.8 dB at -25 dBm input, so the 1 dB
+point comes early. Two scratch ramps under signoff's settings show where it is
+not: a stiffer main-gate bias (isolation resistor cut from 500 to about 80
+ohm) gives 11.5 dBm, so the self-bias of the class-AB gate helps, and the PA
+without the linearizer droops too, reaching 1 dB at about 15 dBm. The main
+stage at ff's higher current and low capacitors is the likely place. The row
+stands in the pending list with this figure.

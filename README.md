@@ -17,7 +17,28 @@ This is the first transistor cut. Every block is a hand-written SPICE subcircuit
 
 ## Results
 
-FIGURES
+All figures come from the schematic, in one whole `signoff run signoff/pa.toml` in a clean clone of commit 8678b8f (2026-12-20). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
+
+| Row | Limit | tt | Worst corner | State |
+|---|---|---|---|---|
+| gain (S21 at 836.5 MHz) | at least 18 dB | 27.5 dB | 26.4 dB (ss_hot) | met |
+| gain_mismatch (16 samples, tt) | at least 18 dB | 26.7 dB (least sample) | | met |
+| p1db | at least 14 dBm | 15.8 dBm | 12.9 dBm (ff_cold) | missed at ff_cold, pending |
+| vds_peak | at most 2.0 V | 1.35 V | 1.39 V (ss_cold) | met |
+| junction (largest forward voltage) | at most 0.1 V | -0.16 V | -0.13 V (ss_cold) | met |
+| ampm (-20 dBm to P1dB) | at most 6 deg | 1.10 deg | 1.38 deg (ss_hot) | met |
+| stability_k (50 MHz to 6 GHz) | above 1 | 87.6 | 57.3 (ss_hot) | met |
+| stability_b1 | above 0 | 0.0099 | 0.0098 (ss_cold) | met |
+| function (gain 1 us after PD falls) | at least 18 dB | 27.0 dB | 26.0 dB (ss_hot) | met |
+| pae at P1dB | at least 30 % | 33.2 % | | met |
+| quiescent_power | at most 100 mW | 64.9 mW | | met |
+| imd3, model_gain, model_phase | | | | model not built, pending |
+| s11 (stretch) | at most -10 dB | -9.9 dB | | missed, printed |
+| ampm_halved (stretch) | at least 2 | 1.29 | | missed, printed |
+| gain_ceiling (own row) | at most 35 dB | 27.5 dB | 32.5 dB (ff_cold) | met |
+| bias_settling (own row) | at most 50 ns | 766 ns | 1009 ns (ss_cold) | missed, pending |
+
+The ramp also prints figures that no row holds. At tt: input P1dB -10.6 dBm, peak MP Vsg 1.35 V, driver back-off at least 7.5 dB (the driver does not reach its own 1 dB point within the ramp, so this is a lower bound), and imd3_est_dbc -30.4 dBc. That last figure is an estimate from the ramp's own AM-AM and AM-PM tables, not a two-tone run. The quiescent bench gives the DC Vds of the stacked devices (0.82 V each in the main stack at tt), and the function bench the settling time of each gate bias node.
 
 ## Ports
 
