@@ -1,5 +1,7 @@
 .subckt pa_match_inter D G VDD VSS
 .param w0=5.25588e9 ; 2 pi times 836.5 MHz
+* Each _q pair is the loss network, Q 15 at f0 and higher elsewhere, and each
+* _dc resistor an inductor's 0.5 ohm winding resistance.
 .param lfeed=1.45e-08 lseries=9.5e-09 cblock=5e-12
 
 * DRIVER FEED
