@@ -1,4 +1,3 @@
-# Runs every *.test file here and ends with the line 'N passed, N failed'.
 package require tcltest 2.5
 set testsDir [file dirname [file normalize [info script]]]
 set casesDir [file join $testsDir cases]
