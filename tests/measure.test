@@ -221,3 +221,108 @@ test imd3-phase-adds {AM-PM makes IMD3 worse than AM-AM alone} -body {
 test imd3-beyond-table {a drive past the table's end is an error, not an extrapolation} -body {
     fails {pameas::lookup [cubic_table 10.0 -0.5 1.0] 2.0} {*above the table*}
 } -result ok
+
+# CS GATE MEAN SHIFT
+test shift-largest-either-sign {the larger move wins, with its sign, in either order} -body {
+    list [pameas::mean_shift {0.70 0.703 0.695 0.70} 0 3] [pameas::mean_shift {0.70 0.695 0.703 0.70} 0 3]
+} -result {-0.0050000000000000044 -0.0050000000000000044}
+
+test shift-rising {a rising mean reads positive} -body {
+    near [pameas::mean_shift {0.5 0.51 0.52 0.53} 0 3] 0.03 1e-12
+} -result ok
+
+test shift-span-only {moves outside the span are not counted} -body {
+    near [pameas::mean_shift {0.9 0.5 0.51 0.5 0.1} 1 3] 0.01 1e-12
+} -result ok
+
+test shift-span-outside {a span past the list is an error} -body {
+    fails {pameas::mean_shift {0.5 0.5} 0 5} {*outside*}
+} -result ok
+
+test shift-garbled {a mean that is not a number is an error} -body {
+    fails {pameas::mean_shift {0.5 x 0.5} 0 2} {*not a number*}
+} -result ok
+
+# WAKE-UP TIME
+# A node at 0 V until release at 100 ns, then rising as 0.8 (1 - exp(-t / tau)),
+# one cycle mean a nanosecond.
+proc wake_case {tau {cycles 2000}} {
+    set centres {}
+    set means {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set time [expr {($cycle + 0.5) * 1e-9}]
+        lappend centres $time
+        if {$time <= 100e-9} {
+            lappend means 0.0
+        } else {
+            lappend means [expr {0.8 * (1.0 - exp(-($time - 100e-9) / $tau))}]
+        }
+    }
+    return [list $centres $means]
+}
+
+test wake-known {an RC rise reaches 2 % after 3.9 time constants} -body {
+    lassign [wake_case 40e-9] centres means
+    lassign [pameas::wake_time $centres $means 100e-9] wake step
+    list [near $wake [expr {40e-9 * log(50.0)}] 1e-9] [near $step 0.8 1e-9]
+} -result {ok ok}
+
+test wake-twice-slower {doubling the time constant doubles the wake-up time} -body {
+    lassign [wake_case 40e-9] centres means
+    set fast [lindex [pameas::wake_time $centres $means 100e-9] 0]
+    lassign [wake_case 80e-9] centres means
+    set slow [lindex [pameas::wake_time $centres $means 100e-9] 0]
+    near [expr {$slow / $fast}] 2.0 0.05
+} -result ok
+
+test wake-falling {a falling node reads the same time and a negative step} -body {
+    lassign [wake_case 40e-9] centres means
+    set means [lmap mean $means {expr {-$mean}}]
+    lassign [pameas::wake_time $centres $means 100e-9] wake step
+    list [near $wake [expr {40e-9 * log(50.0)}] 1e-9] [near $step -0.8 1e-9]
+} -result {ok ok}
+
+test wake-truncated {a run that ends before the node settles is an error} -body {
+    lassign [wake_case 40e-9 120] centres means
+    fails {pameas::wake_time $centres $means 100e-9} {*does not cover*}
+} -result ok
+
+# RUNNING MEAN OF THE PHASE
+test running-mean-known {a width of 3 averages each value with its neighbours} -body {
+    pameas::running_mean {0.0 3.0 6.0 3.0 0.0} 3
+} -result {0.0 3.0 4.0 3.0 0.0}
+
+test running-mean-width-one {a width of 1 leaves the values alone} -body {
+    pameas::running_mean {1.5 -2.0 7.25} 1
+} -result {1.5 -2.0 7.25}
+
+test running-mean-even-width {an even width is an error} -body {
+    fails {pameas::running_mean {1 2 3} 4} {*odd whole number*}
+} -result ok
+
+# Alternating noise of +-0.5 deg on the lagging ramp reads 1 deg too much without the
+# running mean, and falls back to the true AM-PM with it.
+proc noisy_ramp_case {width} {
+    global workDir
+    set raw [pameas::read_raw [file join $workDir lag.raw]]
+    set stamps [pameas::vector $raw time]
+    set source [pameas::cycles $stamps [pameas::vector $raw v(source)] 836.5e6]
+    set output [pameas::cycles $stamps [pameas::vector $raw v(rfout)] 836.5e6]
+    set supply [pameas::cycles $stamps [pameas::vector $raw i(vpa)] 836.5e6]
+    set sign 1.0
+    set noisy {}
+    foreach phase [dict get $output phase] {
+        lappend noisy [expr {$phase + 0.5 * $sign}]
+        set sign [expr {-$sign}]
+    }
+    dict set output phase $noisy
+    return [pameas::ramp_figures $source $output [list [list 3.3 [dict get $supply mean]]] 50 50 -20.0 $width]
+}
+
+test ramp-ampm-noise-raw {cycle-to-cycle noise adds its peak-to-peak to AM-PM} -body {
+    near [dict get [noisy_ramp_case 1] ampm_deg] [expr {$expectedAmpm + 1.0}] 0.1
+} -result ok
+
+test ramp-ampm-noise-smoothed {a running mean over 21 cycles removes the noise} -body {
+    near [dict get [noisy_ramp_case 21] ampm_deg] $expectedAmpm 0.1
+} -result ok

@@ -94,7 +94,9 @@ proc pameas::span {pin from to} {
 # output: per-cycle table of the load voltage across loadOhms.
 # supplies: list of {volts meanCurrentList} whose product is drawn power.
 # spanStart: drive (dBm) where AM-PM and the peaks begin.
-proc pameas::ramp_figures {source output supplies sourceOhms loadOhms spanStart} {
+# smoothCycles: width of the running mean taken over the per-cycle phase before
+# AM-PM is read (1 takes none).
+proc pameas::ramp_figures {source output supplies sourceOhms loadOhms spanStart {smoothCycles 1}} {
     set pin [lmap a [dict get $source amplitude] {dbm_available $a $sourceOhms}]
     set pout [lmap a [dict get $output amplitude] {dbm_delivered $a $loadOhms}]
     set gain [lmap o $pout i $pin {expr {$o - $i}}]
@@ -105,7 +107,7 @@ proc pameas::ramp_figures {source output supplies sourceOhms loadOhms spanStart}
     if {$pinCompressed < $spanStart} {
         error "input P1dB [format %.2f $pinCompressed] dBm lies below the $spanStart dBm start of the AM-PM span"
     }
-    set phase [phase_difference [dict get $output phase] [dict get $source phase]]
+    set phase [running_mean [phase_difference [dict get $output phase] [dict get $source phase]] $smoothCycles]
     lassign [span $pin $spanStart $pinCompressed] first last
     set window [lrange $phase $first $last]
     set ampm [expr {[tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]}]
@@ -136,4 +138,71 @@ proc pameas::ramp_figures {source output supplies sourceOhms loadOhms spanStart}
 # PEAK OF A PER-CYCLE LIST OVER A SPAN
 proc pameas::peak {values first last} {
     return [tcl::mathfunc::max {*}[lrange $values $first $last]]
+}
+
+# LARGEST MOVE OF A PER-CYCLE MEAN
+# Signed deviation of largest size from the mean at first, over first to last.
+proc pameas::mean_shift {means first last} {
+    if {$first < 0 || $last >= [llength $means] || $first > $last} {
+        error "span $first to $last lies outside the [llength $means] cycle means"
+    }
+    set start [lindex $means $first]
+    set shift 0.0
+    foreach mean [lrange $means $first $last] {
+        if {![string is double -strict $mean]} {
+            error "cycle mean is not a number: $mean"
+        }
+        if {abs($mean - $start) > abs($shift)} {
+            set shift [expr {$mean - $start}]
+        }
+    }
+    return $shift
+}
+
+# WAKE-UP TIME OF A BIAS NODE
+# Time after release at which the cycle mean last lies outside a band about the
+# mean of the last finalCount cycles. The band is a share of the step from the
+# cycle before release, but at least floorVolts.
+proc pameas::wake_time {centres means release {share 0.02} {floorVolts 5e-3} {finalCount 20}} {
+    if {[llength $centres] != [llength $means]} {
+        error "cycle times and means differ in length"
+    }
+    set before -1
+    foreach centre $centres {
+        if {$centre > $release} {
+            break
+        }
+        incr before
+    }
+    if {$before < 0 || [llength $means] - $before - 1 < 2 * $finalCount} {
+        error "the run does not cover the release and $finalCount settled cycles after it"
+    }
+    set final [expr {[tcl::mathop::+ {*}[lrange $means end-[expr {$finalCount - 1}] end]] / double($finalCount)}]
+    set start [lindex $means $before]
+    set band [expr {max($share * abs($final - $start), $floorVolts)}]
+    set settled $release
+    foreach centre [lrange $centres [expr {$before + 1}] end] mean [lrange $means [expr {$before + 1}] end] {
+        if {abs($mean - $final) > $band} {
+            set settled $centre
+        }
+    }
+    return [list [expr {$settled - $release}] [expr {$final - $start}]]
+}
+
+# RUNNING MEAN
+# Centred mean over width values (odd), narrowed at the ends so that every value
+# keeps its own place.
+proc pameas::running_mean {values width} {
+    if {![string is integer -strict $width] || $width < 1 || $width % 2 == 0} {
+        error "running mean width must be an odd whole number, not $width"
+    }
+    set half [expr {$width / 2}]
+    set count [llength $values]
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        set reach [expr {min($half, $index, $count - 1 - $index)}]
+        set part [lrange $values [expr {$index - $reach}] [expr {$index + $reach}]]
+        lappend result [expr {[tcl::mathop::+ {*}$part] / double([llength $part])}]
+    }
+    return $result
 }
