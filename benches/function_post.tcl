@@ -27,36 +27,27 @@ proc window_gain {to count} {
     return [expr {10.0 * log10($delivered / $available)}]
 }
 
-# fifty cycles ending 1 us after power-down falls at 50 ns
-set end 1.05e-6
-puts [format "gain_db = %.4f" [window_gain $end 50]]
+# POWER-DOWN RELEASED AT 300 NS
+set release 300e-9
+
+# fifty cycles ending 1 us after power-down falls
+puts [format "gain_db = %.4f" [window_gain [expr {$release + 1e-6}] 50]]
 
 # isolation while power-down is still high, after the matches have rung up
-puts [format "off_gain_db = %.4f" [window_gain 50e-9 24]]
+puts [format "off_gain_db = %.4f" [window_gain $release 24]]
 
-# BIAS SETTLING AFTER POWER-DOWN FALLS
-# Time after 50 ns at which each gate's cycle mean last lies more than 2 % of its
-# step, or 5 mV, away from the mean of the last 20 cycles.
-set release 50e-9
-set settlePairs {}
-foreach {name node} {driver_gate x1.gd driver_cascode x1.xdrv.g2 linearizer_gate x1.xlin.mpg
-                     main_gate x1.gm main_gate2 x1.xmain.g2 main_gate3 x1.xmain.g3 main_gate4 x1.xmain.g4} {
+# WAKE-UP OF THE NODES THAT STEP WITH PD
+# Time after PD falls at which each node's cycle mean last lies more than 2 % of
+# its step, or 5 mV, away from the mean of the last 20 cycles.
+set wakePairs {}
+foreach {name node} {driver_bias x1.vgd1 driver_gate x1.gd linearizer_gate x1.xlin.mpg
+                     main_bias x1.vgm1 main_gate x1.gm} {
     set stats [pameas::cycles $times [pameas::vector $raw v($node)] $frequency]
-    set means [dict get $stats mean]
-    set centres [dict get $stats time]
-    set final [expr {[tcl::mathop::+ {*}[lrange $means end-19 end]] / 20.0}]
-    set start [lindex $means [expr {int(floor($release * $frequency)) - 1}]]
-    set band [expr {max(0.02 * abs($final - $start), 5e-3)}]
-    set settled $release
-    foreach mean $means centre $centres {
-        if {$centre > $release && abs($mean - $final) > $band} {
-            set settled $centre
-        }
-    }
-    set settle [expr {1e9 * ($settled - $release)}]
-    lappend settlePairs $name $settle
-    puts [format "settle_%s_ns = %.1f" $name $settle]
+    lassign [pameas::wake_time [dict get $stats time] [dict get $stats mean] $release] wake step
+    lappend wakePairs $name [expr {1e9 * $wake}]
+    puts [format "wake_%s_ns = %.1f" $name [expr {1e9 * $wake}]]
+    puts [format "step_%s_v = %.4f" $name $step]
 }
-lassign [pameas::worst max $settlePairs] slowest settle
-puts [format "settle_worst_ns = %.1f" $settle]
-puts "# settle_worst_ns is set by $slowest"
+lassign [pameas::worst max $wakePairs] slowest wake
+puts [format "wake_worst_ns = %.1f" $wake]
+puts "# wake_worst_ns is set by $slowest"

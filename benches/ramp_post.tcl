@@ -3,6 +3,10 @@ package require pameas
 
 set frequency 836.5e6
 set holdTime 100e-9
+
+# The simulator leaves about 0.1 deg rms of cycle-to-cycle phase noise, so AM-PM
+# is read after a running mean over 0.1 dB of drive (21 cycles of the ramp).
+set smoothCycles 21
 set spanStart -20.0
 
 # DEVICES AS DRAIN SOURCE GATE
@@ -36,7 +40,7 @@ set output [pameas::trimmed [pameas::cycles $times [node rfout] $frequency] $hol
 set driver [pameas::trimmed [pameas::cycles $times [node x1.dd] $frequency] $hold]
 set supplies [pameas::supply_means $raw {vdd vvdd vddpa vvddpa} $perCycle $hold]
 
-set figures [pameas::ramp_figures $source $output $supplies 50.0 50.0 $spanStart]
+set figures [pameas::ramp_figures $source $output $supplies 50.0 50.0 $spanStart $smoothCycles]
 set first [dict get $figures first]
 set last [dict get $figures last]
 foreach name {p1db_dbm p1db_in_dbm gain_small_db ampm_deg pae_pct} {
@@ -61,6 +65,7 @@ foreach {device terminals} $devices {
     set peak [pameas::peak [dict get $vds maximum] $first $last]
     lappend vdsPairs $device $peak
     puts [format "vds_peak_%s_v = %.4f" $device $peak]
+    puts [format "vds_min_%s_v = %.4f" $device [pameas::at_index [dict get $vds minimum] [dict get $figures position]]]
     lappend vgsPairs $device [expr {max([pameas::peak [dict get $vgs maximum] $first $last],
                                         -[tcl::mathfunc::min {*}[lrange [dict get $vgs minimum] $first $last]])}]
     lappend vgdPairs $device [expr {max([pameas::peak [dict get $vgd maximum] $first $last],
@@ -70,6 +75,19 @@ foreach {device terminals} $devices {
     lappend junctionPairs $device.pwell [expr {-[tcl::mathfunc::min {*}[lrange [dict get $vds minimum] $first $last]]}]
     lappend junctionPairs $device.dnwell [expr {-[tcl::mathfunc::min {*}[lrange [dict get $drainStats minimum] $first $last]]}]
 }
+
+# CS GATE MEAN SHIFT FROM -20 DBM TO P1DB
+# A bias that rectifies the carrier moves the gate's cycle mean as the drive rises.
+set shiftPairs {}
+foreach {name gate} {main x1.gm driver x1.gd} {
+    set means [dict get [pameas::trimmed [pameas::cycle_stats [node $gate] $perCycle] $hold] mean]
+    set shift [expr {1e3 * [pameas::mean_shift $means $first $last]}]
+    puts [format "gate_shift_%s_mv = %.3f" $name $shift]
+    lappend shiftPairs $name [expr {abs($shift)}]
+}
+lassign [pameas::worst max $shiftPairs] where value
+puts [format "gate_shift_mv = %.3f" $value]
+puts "# gate_shift_mv is set by the $where gate"
 
 # LINEARIZER OVER THE WHOLE RAMP
 set lin [pameas::cycle_stats [node x1.lin] $perCycle]

@@ -1,0 +1,31 @@
+* POWER-UP INTO POWER-DOWN
+* The supplies rise in 10 ns with PD high and the run starts from zero (uic),
+* because the operating point with every stack off does not converge. PD then
+* stays high for 290 ns, so the clamps empty the CS bias nodes and CP takes its
+* power-down charge before the wake-up. Gear integration stalls on this start,
+* so this bench keeps the trapezoidal rule.
+vvdd VDD 0 pwl(0 0 10n {vdd})
+vvddpa VDDPA 0 pwl(0 0 10n {vdd_pa})
+
+x1 RFIN RFOUT VDD VDDPA 0 IREF PD pa
+rload RFOUT 0 50
+
+* POWER-DOWN RELEASED AT 300 NS
+vpdsource pdsource 0 pwl(0 0 10n {vdd} 300n {vdd} 301n 0)
+rpd pdsource PD 1k
+
+* CARRIER
+* 0.1125 V open circuit behind 50 ohm is -15 dBm available.
+vsource source 0 sin(0 0.1125 836.5e6)
+rsource source RFIN 50
+
+.save v(source) v(RFOUT) v(PD)
+.save v(x1.gd) v(x1.xlin.mpg) v(x1.gm) v(x1.vgd1) v(x1.vgm1)
+
+.control
+set num_threads=1
+set filetype=binary
+let step = 1/(836.5e6*32)
+tran $&step 1.31u 0 10p uic
+write function.raw
+.endc
