@@ -3,13 +3,13 @@
 * REFERENCE AND NMOS MIRROR
 Xreference IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 10 uA a finger, never switched
 Xtransfer pmos_gate IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 20 uA into the PMOS mirror
-Xlin_sink VLIN IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 100 uA, 10 uA for each replica finger
+Xlin_sink VLIN IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=20 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 200 uA, 10 uA for each replica finger
 
 * PMOS MIRROR
 * The transfer leg stays on in power-down so the mirror gate needs no recharge at wake-up.
 Xpmos_diode pmos_gate pmos_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 10 uA a finger
 Xmain_mirror main_leg pmos_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=24 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 240 uA, 12 mA times 4 of 200 fingers
-Xdriver_mirror driver_leg pmos_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=25 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 250 uA, 12 mA times 2 of 96 fingers
+Xdriver_mirror driver_leg pmos_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=50 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 500 uA, 12 mA times 4 of 96 fingers
 
 * POWER-DOWN SWITCHES
 * The series switches are PMOS so that PD high opens them without an inverter. They are wide because at ss_cold they pass 0.83 to 0.90 V with the gate at VSS, near the PMOS threshold, and still drop about 0.3 V.
@@ -19,9 +19,9 @@ Xmain_clamp VGM1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 p
 Xdriver_clamp VGD1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ carries no DC
 
 * CS REPLICAS
-* Both replicas carry more than one finger so that the gate node behind its isolation resistor settles within 50 ns at ss_cold.
+* Both replicas carry more than one finger to keep the time constant of each gate bias node under 50 ns.
 Xmain_replica VGM1 VGM1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ main CS finger, 60 uA each
-Xdriver_replica VGD1 VGD1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ driver CS finger, 125 uA each
+Xdriver_replica VGD1 VGD1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ driver CS finger, 125 uA each, four for a 150 ohm source
 
 * MAIN STACK LADDER
 * The taps give equal Vds of 0.8235 V across the four stacked devices at tt.
@@ -37,10 +37,10 @@ Xdriver_ladder1 driver_base VGDC VSS sky130_fd_pr__res_high_po w=1.41 l=24.77 $ 
 Xdriver_ladder2 VGDC VDD VSS sky130_fd_pr__res_high_po w=5.73 l=4.78 $ 344 ohm, wide to keep the head small
 
 * LINEARIZER REPLICA
-* VLIN must be stiff because CP is about 50 pF. With one finger its 9 kohm gave MP's
-* gate a 500 ns time constant.
+* CP charges through VLIN's source resistance, so VLIN must be stiff. With one
+* finger its 9 kohm gave MP's gate a 500 ns time constant.
 * VLIN moves with the Xlin_sink fingers. To shift it towards depletion, take VLIN at the replica drain and put a res_high_po from there to the gate and sink.
-Xlin_replica VLIN VLIN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=10 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ ten MP fingers for about 1 kohm at VLIN
+Xlin_replica VLIN VLIN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=20 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ twenty MP fingers, so VLIN's source resistance adds little to CP's time constant
 
 * WIRE LOADS
 Cwire_iref IREF VSS 20f

@@ -1,14 +1,9 @@
 .subckt pa_linearizer G LIN VLIN VSS
 
 * PMOS CAPACITOR
-XMP LIN mpg LIN LIN sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=96 as=1.45 ad=1.45 ps=5.58 pd=5.58 $ 1.9 pF inverted, replica copies one finger
+XMP LIN mpg LIN LIN sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=64 as=0.725 ad=0.725 ps=5.29 pd=5.29 $ 1.3 pF inverted, small enough that CP settles within 50 ns
 
 * COUPLING AND BIAS
-XCP G mpg sky130_fd_pr__cap_mim_m3_1 w=165 l=165 $ 20 times the composite at the low capacitor corner
-XRB mpg VLIN VSS sky130_fd_pr__res_high_po w=2 l=2 $ 0.5 kohm, five times the branch reactance
-
-* WIRE LOADS
-CWM mpg VSS 20f $ across the capacitor array
-CWL LIN VSS 10f $ route to the inductor
-CWV VLIN VSS 5f $ bias route
+XCP G mpg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=20 $ 36 pF, 20 times the composite at the bias point
+XRB mpg VLIN VSS sky130_fd_pr__res_high_po w=2.85 l=1.8 $ 350 ohm, five times the branch reactance
 .ends pa_linearizer

@@ -1,0 +1,230 @@
+# DEVICE COUNTS
+set fingers 96          ;# per stacked device
+set finger_width 5
+set stopper_units 3
+set damping_units 2
+set bypass_columns 3
+set bypass_rows 2
+set short_length 0.52   ;# shortest res_high_po the generator draws clean
+
+# nfet_01v8 finger pitch at l = 0.15 with shared contacts, as the generator draws it
+set pitch 0.48
+set half [expr {$fingers * $pitch / 2}]
+set stack_pitch 16.6    ;# between the two device centres, for the 6.3 um deep n-well space
+
+drc off
+snap internal
+cellname create pa_driver
+load pa_driver
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc device {type x y orient args} {
+    set cell [magic::gencell_makecell sky130::$type {*}$args]
+    load pa_driver
+    getcell $cell $orient child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+}
+
+# STACKED DEVICE
+# Drains on even strips, sources on odd ones. Sources and drains leave east on metal 2
+# and 3, the gate leaves west. Each exit crosses the p-tap ring and then the deep n-well
+# ring, and ties to the one named in body_tie or well_tie.
+proc stacked_device {oy body_tie well_tie} {
+    global fingers finger_width pitch half
+    device sky130_fd_pr__nfet_01v8 0 $oy 0 w $finger_width l 0.15 nf $fingers m 1
+
+    set top [expr {$finger_width / 2.0}]
+    set ring_x [expr {$half + 0.57}]
+    set ring_y [expr {$top + 0.785}]
+    for {set j 0} {$j <= $fingers} {incr j} {
+        set x [expr {-$half + $j * $pitch}]
+        if {$j % 2 == 0} {
+            set low 0.3
+            set high [expr {$top - 0.1}]
+        } else {
+            set low [expr {0.1 - $top}]
+            set high -0.3
+        }
+        rect m1 [expr {$x - 0.13}] [expr {$oy + $low - 0.06}] [expr {$x + 0.13}] [expr {$oy + $high + 0.06}]
+        rect via1 [expr {$x - 0.13}] [expr {$oy + $low}] [expr {$x + 0.13}] [expr {$oy + $high}]
+        rect via2 [expr {$x - 0.14}] [expr {$oy - $high}] [expr {$x + 0.14}] [expr {$oy - $low}]
+    }
+
+    # source and drain bars and their exits
+    set east 30.0
+    foreach layer {m2 m3} {
+        rect $layer [expr {-$half - 0.25}] [expr {$oy + 0.2}] $east [expr {$oy + $top}]
+        rect $layer [expr {-$half - 0.25}] [expr {$oy - $top}] $east [expr {$oy - 0.2}]
+    }
+
+    # gate bars over the alternating poly contacts, joined on the west
+    set gate_top [expr {$top + 1.5}]
+    set west [expr {-$half - 1.95}]
+    set last_pad [expr {$half - 0.095}]
+    foreach layer {m1 m2} {
+        rect $layer $west [expr {$oy + $top + 0.16}] $last_pad [expr {$oy + $gate_top}]
+        rect $layer $west [expr {$oy - $gate_top}] $last_pad [expr {$oy - $top - 0.16}]
+        rect $layer $west [expr {$oy - $gate_top}] [expr {-$half - 0.45}] [expr {$oy + $gate_top}]
+    }
+    rect via1 [expr {$west + 0.05}] [expr {$oy + $top + 0.2}] [expr {$last_pad - 0.05}] [expr {$oy + $gate_top - 0.05}]
+    rect via1 [expr {$west + 0.05}] [expr {$oy - $gate_top + 0.05}] [expr {$last_pad - 0.05}] [expr {$oy - $top - 0.2}]
+    rect via1 [expr {$west + 0.05}] [expr {$oy - $gate_top + 0.05}] [expr {-$half - 0.5}] [expr {$oy + $gate_top - 0.05}]
+
+    # deep n-well and its ring
+    set dnw_x [expr {$ring_x + 0.085 + 1.7}]
+    set dnw_y [expr {$ring_y + 0.085 + 1.7}]
+    box values [format %.3fum [expr {-$dnw_x}]] [format %.3fum [expr {$oy - $dnw_y}]] \
+        [format %.3fum $dnw_x] [format %.3fum [expr {$oy + $dnw_y}]]
+    sky130::deep_nwell_draw
+
+    # ring ties where the exits cross
+    set ties [list $ring_x $body_tie [expr {$dnw_x + 0.03}] $well_tie]
+    foreach {x side} $ties {
+        if {$side eq "drain"} {
+            set y1 [expr {$oy + 0.3}]
+            set y2 [expr {$oy + $top - 0.1}]
+        } else {
+            set y1 [expr {$oy - $top + 0.1}]
+            set y2 [expr {$oy - 0.3}]
+        }
+        rect m1 [expr {$x - 0.145}] [expr {$y1 - 0.06}] [expr {$x + 0.66}] [expr {$y2 + 0.06}]
+        rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+        rect via1 [expr {$x + 0.25}] $y1 [expr {$x + 0.6}] $y2
+    }
+}
+
+# CS BELOW, CG ABOVE
+set cg $stack_pitch
+stacked_device 0 source drain
+stacked_device $cg source drain
+set gate_west [expr {-$half - 1.95}]
+
+# n1 joins the CS drain exit to the CG source exit
+foreach layer {m2 m3} {
+    rect $layer 27.2 0.2 30.0 [expr {$cg - 0.2}]
+}
+foreach layer {m2 m3} {
+    rect $layer 30.0 -2.5 40.0 -0.2
+    rect $layer 30.0 [expr {$cg + 0.2}] 32.0 [expr {$cg + 2.5}]
+}
+pin D m3 30.5 [expr {$cg + 0.4}] 31.8 [expr {$cg + 2.3}]
+
+# GATE STOPPER AND DAMPING
+# Resistor units lie turned so their heads face east and west, and each head column is
+# joined on metal 1 to make the units parallel.
+set stopper_x -33.5
+set damping_x -42.5
+set feed_x -51.5
+device sky130_fd_pr__res_high_po_5p73 $stopper_x 0 90 l $short_length nx $stopper_units
+device sky130_fd_pr__res_high_po_5p73 $damping_x 0 90 l 1.45 nx $damping_units
+device sky130_fd_pr__res_high_po_2p85 $feed_x 0 90 l $short_length
+foreach {x units length} [list $stopper_x $stopper_units $short_length $damping_x $damping_units 1.45] {
+    set inner [expr {$length / 2 - 0.025}]
+    set outer [expr {$length / 2 + 2.02}]
+    set span [expr {$units * 6.21 / 2 - 0.47}]
+    rect m1 [expr {$x + $inner}] [expr {-$span}] [expr {$x + $outer}] $span
+    rect m1 [expr {$x - $outer}] [expr {-$span}] [expr {$x - $inner}] $span
+}
+
+# g1 from the stopper to the CS gate
+rect m1 [expr {$stopper_x + 0.5}] -1.4 [expr {$gate_west + 0.5}] 1.4
+
+# G between damping and stopper
+rect m1 [expr {$damping_x + 0.9}] -5.0 [expr {$stopper_x - 0.5}] 5.0
+pin G m1 [expr {$damping_x + 3.0}] -1.0 [expr {$stopper_x - 3.0}] 1.0
+
+# gate_bias from the damping resistor to the feed resistor and up to the bypass tops
+rect m1 [expr {$feed_x + 0.5}] -1.2 [expr {$damping_x - 0.9}] 1.2
+rect via1 -49.0 -1.1 -48.4 1.1
+rect m2 -49.05 -1.2 -46.95 1.2
+rect via2 -47.6 -1.1 -47.0 1.1
+rect m3 -47.65 -1.2 -45.55 1.2
+rect via3 -46.2 -1.1 -45.6 1.1
+pin VGD1 m1 [expr {$feed_x - 2.2}] -1.2 [expr {$feed_x - 0.3}] 1.2
+
+# BYPASS
+set unit 29
+set bypass_x -12.0
+set bypass_y -39.0
+device sky130_fd_pr__cap_mim_m3_1 $bypass_x $bypass_y 0 w $unit l $unit nx $bypass_columns ny $bypass_rows
+set pitch_x [expr {$unit + 3.06}]
+set bypass_w [expr {$bypass_columns * $pitch_x - 1.2}]
+set bypass_h [expr {$bypass_rows * ($unit + 1.6)}]
+set left [expr {$bypass_x - $bypass_w / 2}]
+set ceiling [expr {$bypass_y + $bypass_h / 2}]
+for {set c 0} {$c < $bypass_columns} {incr c} {
+    set x [expr {$left + $c * $pitch_x + 0.395}]
+    rect m4 $x [expr {$ceiling - 1.0}] [expr {$x + $unit - 0.39}] [expr {$ceiling + 1.4}]
+}
+set comb_east [expr {$left + ($bypass_columns - 1) * $pitch_x + $unit + 0.005}]
+rect m4 [expr {$left + 0.395}] [expr {$ceiling + 0.6}] $comb_east [expr {$ceiling + 2.0}]
+rect m4 -46.25 [expr {$ceiling + 1.0}] -44.0 1.2
+
+# bottom plates merged into one VSS plate
+rect m3 $left [expr {$bypass_y - $bypass_h / 2 + 0.6}] [expr {$left + $bypass_w}] [expr {$ceiling - 0.6}]
+
+# CG GATE
+set c2_x -36.0
+set c2_y [expr {$cg + 1.4}]
+device sky130_fd_pr__cap_mim_m3_1 $c2_x $c2_y 180 w 13 l 13
+rect m4 [expr {$c2_x + 6.5}] [expr {$cg - 3.6}] -26.2 [expr {$cg + 5.4}]
+rect m3 -27.2 [expr {$cg - 3.6}] -24.5 [expr {$cg + 5.4}]
+rect via3 -27.0 [expr {$cg - 3.4}] -26.4 [expr {$cg + 5.2}]
+rect via2 -25.6 [expr {$cg - 3.4}] -24.7 [expr {$cg + 3.4}]
+rect m2 -25.7 [expr {$cg - 3.6}] [expr {$gate_west + 0.5}] [expr {$cg + 3.6}]
+
+set cascode_feed_x -3.0
+set cascode_feed_y 27.5
+device sky130_fd_pr__res_high_po_1p41 $cascode_feed_x $cascode_feed_y 90 l 42.2
+rect m1 -26.1 [expr {$cg - 3.6}] -24.6 [expr {$cascode_feed_y + 0.6}]
+pin VGDC m1 [expr {$cascode_feed_x + 21.2}] [expr {$cascode_feed_y - 0.6}] [expr {$cascode_feed_x + 23.0}] [expr {$cascode_feed_y + 0.6}]
+
+# VSS FRAME
+# A substrate tap ring carrying every metal up to 3, so each VSS part joins it by the
+# shortest way.
+set frame {-62.0 -72.0 40.0 31.0}
+lassign $frame x1 y1 x2 y2
+set sides [list \
+    [list [expr {$x1 - 1.5}] [expr {$y1 - 1.5}] [expr {$x2 + 1.5}] $y1 h] \
+    [list [expr {$x1 - 1.5}] $y2 [expr {$x2 + 1.5}] [expr {$y2 + 1.5}] h] \
+    [list [expr {$x1 - 1.5}] [expr {$y1 - 1.5}] $x1 [expr {$y2 + 1.5}] v] \
+    [list $x2 [expr {$y1 - 1.5}] [expr {$x2 + 1.5}] [expr {$y2 + 1.5}] v]]
+foreach side $sides {
+    lassign $side a1 b1 a2 b2 dir
+    foreach layer {psd li m1 m2 m3} {
+        rect $layer $a1 $b1 $a2 $b2
+    }
+    foreach {type o1 o2} {psc 0.15 0.45 via1 0.15 0.55 mcon 0.85 1.25 via2 0.85 1.35} {
+        if {$dir eq "h"} {
+            rect $type [expr {$a1 + 1.6}] [expr {$b1 + $o1}] [expr {$a2 - 1.6}] [expr {$b1 + $o2}]
+        } else {
+            rect $type [expr {$a1 + $o1}] [expr {$b1 + 0.2}] [expr {$a1 + $o2}] [expr {$b2 - 0.2}]
+        }
+    }
+}
+pin VSS m1 [expr {$x1 - 1.5}] -10.0 $x1 -8.0
+
+# VSS joins
+rect m3 $left [expr {$y1 - 0.5}] [expr {$left + $bypass_w}] [expr {$bypass_y - $bypass_h / 2 + 1.0}]
+rect m3 [expr {$x1 - 0.5}] [expr {$bypass_y - 20}] [expr {$left + 1.0}] [expr {$bypass_y + 20}]
+rect m3 [expr {$x1 - 0.5}] [expr {$cg - 2.0}] [expr {$c2_x - 6.0}] [expr {$cg + 4.0}]
+
+# INTERNAL NET NAMES
+# The benches probe these nodes by name in the extracted netlist.
+pin g1 m1 -30.0 -1.0 -28.0 1.0
+pin g2 m1 -26.0 23.5 -24.7 25.0
+pin n1 m3 27.5 7.0 29.5 9.0
+pin gate_bias m1 -44.9 -0.5 -44.0 0.5
+
+# OUTPUT
+select top cell
+gds write pa_driver.gds
+quit -noprompt
