@@ -5,7 +5,7 @@ vpd PD 0 0
 rload RFOUT 0 50
 
 * RAMPED SOURCE
-* Held at -21 dBm for 100 ns, then rising 0.4 dB per 100 ns to -4 dBm available.
+* Held at -21 dBm for 100 ns, then rising 0.4 dB per 100 ns to -6 dBm available.
 .param f0=836.5e6 pstart=-21 rate=4e6 hold=100n
 .param astart={sqrt(0.4*pow(10, pstart/10))}
 bsource source 0 v = {astart}*pow(10, max(time-{hold}, 0)*{rate}/20)*sin(6.283185307179586*{f0}*time)
@@ -17,7 +17,7 @@ rsource source RFIN 50
 set num_threads=1
 set filetype=binary
 let step = 1/(836.5e6*32)
-let stop = 100e-9 + 17/4e6
+let stop = 100e-9 + 15/4e6
 * A 10 ps step moved P1dB by 0.13 dB and AM-PM by 0.14 deg against 5 ps at tt.
 tran $&step $&stop 0 5p
 write ramp.raw

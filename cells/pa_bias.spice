@@ -13,8 +13,8 @@ Xdriver_mirror driver_leg pmos_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=50
 
 * POWER-DOWN SWITCHES
 * The series switches are PMOS so that PD high opens them without an inverter. They are wide because at ss_cold they pass 0.83 to 0.90 V with the gate at VSS, near the PMOS threshold, and still drop about 0.3 V.
-Xmain_switch main_leg PD VGM1 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ low drop at ss_cold
-Xdriver_switch driver_leg PD VGD1 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ low drop at ss_cold
+Xmain_switch main_leg PD VGM1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 40 um in all, low drop at ss_cold
+Xdriver_switch driver_leg PD VGD1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 40 um in all, low drop at ss_cold
 Xmain_clamp VGM1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ carries no DC
 Xdriver_clamp VGD1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ carries no DC
 
@@ -41,21 +41,5 @@ Xdriver_ladder2 VGDC VDD VSS sky130_fd_pr__res_high_po w=5.73 l=4.78 $ 344 ohm, 
 * finger its 9 kohm gave MP's gate a 500 ns time constant.
 * VLIN moves with the Xlin_sink fingers. To shift it towards depletion, take VLIN at the replica drain and put a res_high_po from there to the gate and sink.
 Xlin_replica VLIN VLIN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=20 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ twenty MP fingers, so VLIN's source resistance adds little to CP's time constant
-
-* WIRE LOADS
-Cwire_iref IREF VSS 20f
-Cwire_pd PD VSS 20f
-Cwire_pmos_gate pmos_gate VSS 20f
-Cwire_main_leg main_leg VSS 5f
-Cwire_driver_leg driver_leg VSS 5f
-Cwire_vgm1 VGM1 VSS 20f
-Cwire_vgd1 VGD1 VSS 20f
-Cwire_main_base main_base VSS 5f
-Cwire_vgm2 VGM2 VSS 20f
-Cwire_vgm3 VGM3 VSS 20f
-Cwire_vgm4 VGM4 VSS 20f
-Cwire_driver_base driver_base VSS 5f
-Cwire_vgdc VGDC VSS 20f
-Cwire_vlin VLIN VSS 20f
 
 .ends pa_bias

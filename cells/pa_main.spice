@@ -13,9 +13,9 @@ XRiso1 gate_bias VGM1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 ; 1 kohm, with
 XCfilter VGM1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 ; 3.6 pF, 53 ohm at f0, so the replica sees 5 % of the bias-node ripple
 
 * STACK GATES
-XC2 g2 VSS sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 ; 2.00 pF, equal swing
-XC3 g3 VSS sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58 ; 0.55 pF, equal swing
-XC4 g4 VSS sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 ; 0.25 pF, equal swing
+XC2 g2 VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 ; 1.37 pF, lets XM1 take its share of the swing so XM2 is not first at the knee
+XC3 g3 VSS sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58 ; 0.55 pF, equal swing at tt
+XC4 g4 VSS sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 ; 0.32 pF, moves swing from XM3 to XM4, which has the most headroom at every corner
 XRiso2 g2 VGM2 VSS sky130_fd_pr__res_high_po w=5.73 l=2.24 ; 200 ohm, ladder tap alone sets the settling
 XRiso3 g3 VGM3 VSS sky130_fd_pr__res_high_po w=1.41 l=9.21 ; 2400 ohm, 10 ns with the ladder tap
 XRiso4 g4 VGM4 VSS sky130_fd_pr__res_high_po w=1.41 l=18.32 ; 4500 ohm, 10 ns with the ladder tap

@@ -127,3 +127,70 @@ Second review
        the phase wrapped to +/-180 deg first, and its tests use errors of
        both signs.
      - Pending rows model_gain and model_phase.
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was reviewed against its whole sign-off runs and single
+ramps at the crossings. Each case below names the run that now covers it. The
+figures quoted in the fixes are listed with their runs in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1. The main CS gate's cycle mean fell 58 mV by -9 dBm input at
+       ff_cold, because the diode-connected main replica sat 500 ohm behind
+       a bias node carrying most of the gate swing and rectified it. Output
+       P1dB fell to 12.9 dBm.
+     - serious
+     - The replica sits behind a 1 kohm and 3.6 pF low-pass, so it sees
+       about 5 % of the bias node's ripple.
+     - The ramp prints each CS gate's mean shift from -20 dBm to P1dB, and
+       the project's row gate_shift holds it to 10 mV at every corner. Row
+       p1db at ff_cold.
+   * - F2. The bias mirror is 25 to 31 % high at ff_cold and 13 to 15 % low
+       at ss_cold, because each replica sits at Vds = Vgs while its CS device
+       sits at a quarter or half of its supply.
+     - risk
+     - Left as it is and shown harmless: the main-stage current is chosen
+       with the error in place, so the rows that it moves (p1db at every
+       corner, pae, quiescent_power) are met.
+     - The quiescent bench prints each stage's current at every corner.
+       Rows p1db, pae, quiescent_power and quiescent_mismatch.
+   * - F3. The bias_settling row measured trapezoidal ripple on a 24 mV step,
+       and no resistor sizing reaches 50 ns after a real power-down, because
+       only the mirror legs refill the CS bias nodes.
+     - serious
+     - The project's row bias_tau holds each bias node's small-signal time
+       constant to 50 ns, which is what makes the ramp quasi-static. The
+       linearizer is smaller (64 fingers, CP 36 pF) and its replica and the
+       driver's replica are stiffer, so CP charges within it. Wake-up is
+       measured after 290 ns of power-down, on the nodes that step with PD,
+       and printed.
+     - The bias bench (row bias_tau at every corner). The function bench
+       prints wake-up. Rows function and function_typical.
+   * - F4. CI took 44 minutes, set by a 40-minute linearizer deck, and an
+       extracted core with one device a finger would run about 130 times
+       slower.
+     - serious
+     - The two amplifiers of the linearizer comparison run as two
+       one-thread ngspice processes side by side in one command bench. The
+       drawn cells are extracted with parallel devices merged, capacitance
+       only. The ramp spans -21 to -4 dBm.
+     - The CI time of a whole clean-clone run, and one timed extracted ramp.
+   * - F5. imd3_est_dbc was -30.4 dBc at tt against -30 dBc.
+     - risk
+     - The main stage's class-AB point was searched over its mirror ratio
+       (see the design notes).
+     - imd3_est_dbc at every corner, then the imd3 row on the model.
+   * - F6. The stack's swing division drifts with process, and P1dB is set
+       by the knee of the first device to reach it.
+     - serious
+     - See the design notes for the division and the gate capacitors.
+     - The ramp prints each device's minimum Vds at P1dB beside its peak.
+       Row p1db at ff_cold and the crossings.

@@ -1,10 +1,10 @@
 # DEVICE COUNTS
 set fingers 64
 set rows 2
-set coupling_columns 5
-set coupling_rows 4
+set coupling_columns 6
+set coupling_rows 3
 set coupling_unit 30
-set bias_length 1.8
+set bias_length 1.35
 
 # pfet_01v8 finger pitch at l = 0.5 with shared contacts, as the generator draws it
 set pitch 0.79
