@@ -4,7 +4,7 @@ LAYOUT_CELLS := pa_driver pa_linearizer pa_bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: test ramp layout crossings signoff clean
+.PHONY: test ramp layout plots crossings signoff clean
 
 test:
 	tclsh tests/run.tcl
@@ -24,6 +24,14 @@ build/gds/%.gds: layout/%.tcl
 build/merged/%.spice: build/gds/%.gds layout/extract.tcl
 	mkdir -p build/merged/$*
 	cd build/merged/$* && CELL=$* GDS=$(CURDIR)/build/gds/$*.gds OUT=$(CURDIR)/$@ $(MAGIC) $(CURDIR)/layout/extract.tcl </dev/null
+
+# LAYOUT PICTURES
+# Committed for the datasheet; KLayout renders them from the built GDS.
+plots: $(LAYOUT_CELLS:%=doc/plots/%.png)
+
+doc/plots/%.png: build/gds/%.gds layout/png.py
+	mkdir -p doc/plots
+	$(PYTHON_EXE) layout/png.py $< $@
 
 # CROSSINGS
 # The corners that CI does not run, each bench at all six at once. The design

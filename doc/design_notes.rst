@@ -90,8 +90,8 @@ fails there. The fallback transient operating point then timed out in the
 function bench.
 
 Fix: the function bench starts from zero with ``uic`` and raises both supplies
-in 10 ns with PD high, which is a power-up. PD then falls at 50 ns as
-specified.
+in 10 ns with PD high, which is a power-up. PD then stays high until 300 ns, so
+that the bias nodes reach their power-down state before the wake-up.
 
 Slow linearizer gate
 --------------------
@@ -99,7 +99,8 @@ Slow linearizer gate
 CP is about 54 pF, so MP's gate settles through its bias resistor and VLIN's
 source resistance. With one replica finger VLIN was 9 kohm, a 500 ns time
 constant, which is neither quasi-static for the ramp nor fast at wake-up. The
-replica now has ten fingers on 100 uA.
+first cut gave the replica ten fingers on 100 uA. It now has twenty on 200 uA
+(see the bias settling note below).
 
 Bias mirror error over corners
 ------------------------------
@@ -111,6 +112,22 @@ of each stack on the bias), against a 10 % budget. A cascoded replica cannot
 reach the same Vds without a level shift, and the plan allows no amplifier in
 the bias. The error is left as it is. It shows in the quiescent bench as 12.3 mA
 at ss_hot and 14.9 mA at ff_cold from VDDPA.
+
+We kept it and showed it harmless instead of bringing it within the budget. The
+quiescent bench now prints each stage's current, read across its feed
+inductor's winding resistance. With the filtered replica (schematic, one
+quiescent run a corner) the main stage draws 12.2 mA at tt, 12.2 mA at ss_hot,
+11.1 mA at ss_cold and 14.7 mA at ff_cold, and the driver 12.4, 11.2, 10.3 and
+16.3 mA. The main stage's mirror ratio was then chosen with this error in place
+(see the class-AB note below), so p1db holds at ff_cold, where the current is
+highest, and at ss_cold, where it is lowest. Quiescent power at ff_cold is
+88 mW, under the 100 mW that the specification holds at tt.
+
+The mismatch runs draw one mismatch value for each mirror leg. The kit's
+models scale the mismatch with the device's own area, not with ``m``, so a leg
+of 24 fingers gets the spread of a single finger. The quiescent and gain
+mismatch rows are therefore pessimistic, and the extracted bias, which merges
+each leg into one device, keeps the same property.
 
 Bias settling after power-down
 ------------------------------
@@ -176,5 +193,73 @@ point comes early. Two scratch ramps under signoff's settings show where it is
 not: a stiffer main-gate bias (isolation resistor cut from 500 to about 80
 ohm) gives 11.5 dBm, so the self-bias of the class-AB gate helps, and the PA
 without the linearizer droops too, reaching 1 dB at about 15 dBm. The main
-stage at ff's higher current and low capacitors is the likely place. The row
-stands in the pending list with this figure.
+stage at ff's higher current and low capacitors is the likely place.
+
+The cause was the main replica rectifying the carrier (next note). With the
+replica filtered, a ramp at ff_cold on the schematic with the old 10 ps step
+gave 13.7 dBm, and the gain still fell from the start of the ramp while every
+stacked device kept at least 0.33 V of Vds at P1dB. The rest of the droop is
+the class-AB curve of the main CS device at ff's 14.7 mA: its current clips on
+the negative half-cycle before the stack reaches its knee. The class-AB note
+below gives the current that was chosen.
+
+Main replica rectifying the carrier
+-----------------------------------
+
+In the first cut the main CS gate's cycle mean fell 58 mV by -9 dBm input at
+ff_cold, and 17 mV at tt. The diode-connected replica sat 500 ohm behind the
+gate's bias node, which the 39 ohm damping resistor and the 6 pF bypass leave at
+about 60 % of the gate swing. The replica rectified that ripple. Its mean
+current is held by the mirror, so its mean gate voltage fell as the ripple grew,
+and the CS gate followed.
+
+Fix: the isolation resistor is 1 kohm and the replica's side carries 3.6 pF to
+VSS (53 ohm at f0), so the replica sees about 5 % of the bias node's ripple. The
+ramp prints each CS gate's cycle-mean shift from -20 dBm to P1dB, and the
+project's row gate_shift holds it to 10 mV. The ramps of the chosen design read
+0.26 mV at tt and 0.25 mV at ff_cold (extracted core, 5 ps step, runs under
+``signoff sim signoff/pa.toml ramp``).
+
+Time step and simulator noise
+-----------------------------
+
+The ramp kept a 10 ps maximum step from the first cut, never checked against a
+shorter one. At tt a 5 ps step moved output P1dB from 16.71 to 16.58 dBm, AM-PM
+from 1.13 to 0.99 deg and imd3_est_dbc from -29.9 to -30.2 dBc (schematic, both
+runs of the same netlist). A 20 ps step gave 16.18 dBm. Constant-drive runs at
+-20 dBm input settle the small-signal gain at 27.41 dB with 10 ps, 27.46 dB with
+5 ps and 27.47 dB with 2.5 ps, and the phase at -106.83, -106.58 and -106.51
+deg. The ramp now uses 5 ps. Tighter tolerances (reltol 1e-4 and 1e-5), a
+higher Gear order and KLU did not help, and KLU stopped on a deep n-well diode
+with "timestep too small".
+
+The same runs show about 0.1 deg rms of cycle-to-cycle phase noise at -20 dBm
+and 0.01 dB of gain noise, whatever the step. Over the 2500 cycles of the AM-PM
+span that noise alone reads as 0.4 to 0.7 deg peak to peak, which was most of
+the first cut's AM-PM figure. AM-PM is now read after a running mean over 21
+cycles, which is 0.1 dB of the ramp's drive, and the measurement tests show
+that the mean removes a +-0.5 deg alternating error and keeps a known AM-PM.
+
+A 5 ps ramp over the first cut's span (-25 to -3 dBm) took 29 minutes of CPU.
+The ramp now runs from -21 dBm, which leaves the first dB for the small-signal
+reference, to -6 dBm, 4 dB past the highest input P1dB over the corners
+(-10.1 dBm at tt).
+
+Stack swing division
+--------------------
+
+At tt the first cut's small-signal division of the output swing over XM1 to XM4
+was 0.22, 0.28, 0.30 and 0.20 (an AC run at f0 on the schematic), and at P1dB
+XM2 and XM3 reached the knee (0.15 V minimum Vds) while XM4 kept 0.24 V. The same
+held at ff_cold. A sweep of the gate capacitors (AC runs at tt, ss_hot, ss_cold
+and ff_cold) showed that XC2 moves swing between XM1 and XM2 and XC4 between XM3
+and XM4, in the same direction at every corner. XC2 is now 1.37 pF and XC4
+0.32 pF, which gives 0.25, 0.22, 0.27 and 0.26 at tt, 0.21, 0.23, 0.29 and 0.28
+at ff_cold, and 0.22, 0.19, 0.27 and 0.32 at ss_cold.
+
+The DC division cannot be held the same way. The ladder sets XM1 to XM3 by
+resistor ratios, while XM4's Vds is one Vgs plus the drop on the ladder's top
+resistor. XM4 therefore takes the Vgs spread of the corners and XM1 to XM3 the
+supply spread: 0.70, 0.71, 0.71 and 0.87 V at ss_cold (3.0 V), 0.94, 0.93, 0.92
+and 0.80 V at ff_cold (3.6 V). The AC division above follows it in the right
+direction, because XM4 takes more of the swing at ss, where it has more headroom.
