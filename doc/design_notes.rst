@@ -229,7 +229,12 @@ from 1.13 to 0.99 deg and imd3_est_dbc from -29.9 to -30.2 dBc (schematic, both
 runs of the same netlist). A 20 ps step gave 16.18 dBm. Constant-drive runs at
 -20 dBm input settle the small-signal gain at 27.41 dB with 10 ps, 27.46 dB with
 5 ps and 27.47 dB with 2.5 ps, and the phase at -106.83, -106.58 and -106.51
-deg. The ramp now uses 5 ps. Tighter tolerances (reltol 1e-4 and 1e-5), a
+deg. The ramp now uses 5 ps, checked once against 2.5 ps at tt on the extracted
+core: output P1dB 16.372 against 16.386 dBm, AM-PM 0.923 against 0.903 deg,
+PAE 35.30 against 35.40 % and imd3_est_dbc -30.94 against -31.10 dBc (two runs
+of ``signoff sim signoff/pa.toml ramp --corner tt`` on the same netlist, the
+second with the step halved). Both figures of the check are well inside the
+0.05 dB and 0.1 deg that the plan allows. Tighter tolerances (reltol 1e-4 and 1e-5), a
 higher Gear order and KLU did not help, and KLU stopped on a deep n-well diode
 with "timestep too small".
 
@@ -263,3 +268,105 @@ resistor. XM4 therefore takes the Vgs spread of the corners and XM1 to XM3 the
 supply spread: 0.70, 0.71, 0.71 and 0.87 V at ss_cold (3.0 V), 0.94, 0.93, 0.92
 and 0.80 V at ff_cold (3.6 V). The AC division above follows it in the right
 direction, because XM4 takes more of the swing at ss, where it has more headroom.
+
+Class-AB point of the main stage
+--------------------------------
+
+The main stage's current is set by the fingers of its PMOS mirror leg (24 for
+12 mA at tt). The same knob moves output P1dB at ff_cold, where the mirror error
+adds 20 % and the CS device's current clips before the stack reaches its knee,
+and the shape of the gain curve at tt, which sets imd3_est_dbc. We tried 16, 18,
+20 and 24 fingers in single ramps (``signoff sim signoff/pa.toml ramp``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fingers
+     - Run
+     - P1dB tt
+     - imd3_est_dbc tt
+     - P1dB ff_cold
+   * - 16
+     - schematic, 10 ps
+     - 17.67 dBm
+     - -26.7 dBc
+     - 15.87 dBm
+   * - 20
+     - schematic, 10 ps
+     - 17.03 dBm
+     - -29.4 dBc
+     - 14.36 dBm
+   * - 24
+     - schematic, 10 ps
+     - 16.71 dBm
+     - -29.9 dBc
+     - 13.69 dBm
+   * - 18
+     - extracted core, 5 ps
+     - not finished
+     - not finished
+     - 15.90 dBm
+   * - 20
+     - extracted core, 5 ps
+     - not finished
+     - not finished
+     - 15.49 dBm
+   * - 24
+     - extracted core, 5 ps
+     - 16.40 dBm
+     - -30.9 dBc
+     - 15.14 dBm
+
+Fewer fingers give more expansion before the knee at tt, which makes the
+estimate worse, while they help ff_cold. The tt runs of 18 and 20 fingers on the
+5 ps step ran past signoff's 30-minute time-out on a loaded machine and gave no
+figure. We kept 24 fingers. With the rebalanced gate capacitors (stack swing
+division note) the 5 ps ramps on the extracted core give 16.37 dBm and
+-30.9 dBc at tt, 14.71 dBm at ss_hot, 15.74 dBm at ss_cold and 14.78 dBm at
+ff_cold. The estimate stays short of the -33 dBc that the plan aims at, so
+the imd3 row keeps 0.9 dB of margin at tt before the model exists. Its
+fault must be chosen against that margin.
+
+In these runs the driver does not compress within the ramp (its voltage gain
+stays at 3.9 from -21 to -6.7 dBm input at tt), so driver_backoff_db is only
+the lower bound from the ramp's end, 3.8 dB at tt. It fell from the first
+cut's 7.5 dB when the ramp was shortened to end at -6 dBm, not because the
+driver works harder.
+
+Drawn core
+----------
+
+The driver, linearizer and bias are drawn by one Magic Tcl script each in
+``layout/``, from the kit's device generators, and extracted by
+``layout/extract.tcl`` with parallel devices merged and capacitance only. Each
+pa bench simulates the three merged netlists in place of their schematics. These
+things came up on the way, each checked with ``signoff run signoff/core.toml
+--only drc,lvs,pex``.
+
+- A res_high_po of l = 0.5 um comes out of the generator with a 0.34 um body,
+  which Magic's full DRC flags as P+poly.1a. XRS and XRG in the driver are
+  therefore 0.52 um long, 1.1 % more resistance.
+- ext2spice gives a subcell's junction areas to its first instance only and the
+  whole node's area to every later one, which merging then multiplies by the
+  finger count (XM2 of the driver read as = 179.67 at m = 96). The extraction
+  flattens each cell first.
+- ext2spice merges transistors only, so the extraction writes identical
+  resistor and capacitor units on the same nodes once, with m.
+- The extraction adds about 0.095 fF/um2 between the plates of every MIM, the
+  metal 3 to metal 4 overlap inside the capacitor, about 4.7 % more capacitance.
+  It looks counted twice, but signoff's check that the netlist keeps at least
+  half of Magic's capacitance refuses a netlist without it, so it stays in. It
+  raised the linearizer gate's time constant from 47.6 to 50.6 ns at ss_hot
+  (bias bench), and CP went from 20 to 18 units and MP's bias resistor from
+  350 to 300 ohm, which gives 42.3 ns.
+- Magic writes the whole LIN diffusion as MP's junction area. MP's source,
+  drain and body are all on LIN, so that area carries no bias.
+- In the first bias layout the VGM1 and VGD1 buses ran side by side, with
+  10.8 fF between them and 25.7 fF between the two mirror legs, and the PA's
+  isolation in power-down was 4.4 dB worse. The buses are now separated by the
+  supply and PD lines (1.9 and 4.5 fF).
+- The first bias layout failed the latch-up rules LU.2 and LU.3, and tap
+  strips between the rows cleared them.
+
+The main-mirror fault (one finger of its 24 left out of the drawing) is caught
+by LVS on pa_bias ("W=96 in the schematic and W=92 in the layout").

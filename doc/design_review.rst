@@ -186,11 +186,18 @@ figures quoted in the fixes are listed with their runs in the design notes.
    * - F5. imd3_est_dbc was -30.4 dBc at tt against -30 dBc.
      - risk
      - The main stage's class-AB point was searched over its mirror ratio
-       (see the design notes).
-     - imd3_est_dbc at every corner, then the imd3 row on the model.
+       (16 to 24 fingers, see the design notes). Fewer fingers expand the
+       gain before the knee and make the estimate worse, so 24 stay. The
+       estimate reaches -30.9 dBc at tt, short of the -33 dBc aimed at.
+     - imd3_est_dbc at every corner from the ramp, then the imd3 row on the
+       model, whose fault must be chosen against this margin.
    * - F6. The stack's swing division drifts with process, and P1dB is set
        by the knee of the first device to reach it.
      - serious
-     - See the design notes for the division and the gate capacitors.
+     - XC2 is smaller (1.37 pF) and XC4 larger (0.32 pF), which moves swing
+       onto XM1 and XM4 at every corner. At P1dB the four devices now keep
+       0.16 to 0.20 V at tt, and none reaches the knee first by more than
+       0.05 V at ss_cold. The DC division still follows the ladder (see the
+       design notes).
      - The ramp prints each device's minimum Vds at P1dB beside its peak.
-       Row p1db at ff_cold and the crossings.
+       Row p1db at every corner and the crossings.

@@ -13,7 +13,7 @@ RFIN --[match_in]--+--[driver 2-stack]--[match_inter]--[main 4-stack]--[match_ou
                                           ^ IREF      ^ PD
 ```
 
-This is the first transistor cut. Every block is a hand-written SPICE subcircuit in `cells/`, simulated as a schematic. The layout, the complex-envelope model and the datasheet are not built yet (see `signoff/pending`).
+Every block is a hand-written SPICE subcircuit in `cells/`. The driver, linearizer and bias are drawn in Magic from the kit's device generators (`layout/`), and every bench simulates them from their extracted layouts. The main stage, the matches and the linearizer inductor stay schematic. The complex-envelope model and the datasheet are not built yet (see `signoff/pending`).
 
 ## Results
 
@@ -54,14 +54,16 @@ The ramp also prints figures that no row holds. At tt: input P1dB -10.6 dBm, pea
 
 ## Running it
 
-The project needs ngspice, Tcl 8.6 with tcltest, make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. On a fresh machine with those tools:
+The project needs ngspice, Magic, Tcl 8.6 with tcltest, make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. On a fresh machine with those tools:
 
 ```
-make test                     # the measurement package's tests
-signoff run signoff/pa.toml   # every bench at every corner, held to the specification
+make test                       # the measurement package's tests
+make layout                     # GDS and merged extractions of the drawn core, under build/
+signoff run signoff/pa.toml     # every bench at every corner, held to the specification
+signoff run signoff/core.toml   # DRC, LVS and extraction of the drawn core, and the PA around it
 ```
 
-`bash .ci/run` does both, as CI does, after installing the distribution packages it uses (tcl, make), and then prints the open items. `make ramp` runs the compression ramp at the typical corner alone.
+`bash .ci/run` does all four, as CI does, after installing the distribution packages it uses (tcl, make), and then prints the open items. `make ramp` runs the compression ramp at the typical corner alone, `make crossings` runs the benches at the corner crossings that CI leaves out (about 25 minutes on 8 cores), and `make plots` renders the pictures of the drawn cells in `doc/plots/` with KLayout (`$PYTHON_EXE` must have the klayout module).
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
 
@@ -70,8 +72,10 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a block, and the top levels `pa` and `pa_nolin` |
-| `benches/` | ngspice decks (sparam, ramp, quiescent, function, linearizer) and their Tcl post scripts |
-| `tcl/pameas/` | the measurement package: raw-file reader, per-cycle fundamental, P1dB, AM-PM, PAE, worst pick, two-tone IMD3 from AM-AM and AM-PM tables |
+| `layout/` | one Magic Tcl script a drawn cell, the merged extraction and the picture script |
+| `benches/` | ngspice decks (sparam, bias, ramp, quiescent, function) and their Tcl post scripts, and the linearizer comparison, a Tcl command that runs two ramps side by side |
+| `tcl/pameas/` | the measurement package: raw-file reader, per-cycle fundamental, P1dB, AM-PM, PAE, worst pick, gate mean shift, wake-up time, two-tone IMD3 from AM-AM and AM-PM tables |
 | `tests/` | tcltest cases for the measurement, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design notes |
+| `signoff/` | the sign-off configurations (pa, of kind models, and core, of kind analog), the locked limits and the pending list |
+| `corners/` | the configuration of the corner crossings that `make crossings` runs |
+| `doc/` | the design review, the design notes, and `plots/`, the pictures of the drawn cells made by `make plots` |
