@@ -17,21 +17,7 @@ snap internal
 cellname create pa_driver
 load pa_driver
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc device {type x y orient args} {
-    set cell [magic::gencell_makecell sky130::$type {*}$args]
-    load pa_driver
-    getcell $cell $orient child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # STACKED DEVICE
 # Drains on even strips, sources on odd ones. Sources and drains leave east on metal 2

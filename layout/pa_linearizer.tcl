@@ -17,21 +17,7 @@ snap internal
 cellname create pa_linearizer
 load pa_linearizer
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc device {type x y orient args} {
-    set cell [magic::gencell_makecell sky130::$type {*}$args]
-    load pa_linearizer
-    getcell $cell $orient child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # COUPLING CAPACITOR
 # Tops (G) join in a metal 4 comb along the upper edge. The bottom plates (mpg) merge
