@@ -370,3 +370,123 @@ things came up on the way, each checked with ``signoff run signoff/core.toml
 
 The main-mirror fault (one finger of its 24 left out of the drawing) is caught
 by LVS on pa_bias ("W=96 in the schematic and W=92 in the layout").
+
+Corner crossings
+----------------
+
+``make crossings`` runs the sparam, bias, quiescent and ramp benches at the six
+crossings that CI does not run, with the extracted core and 24 main-mirror
+fingers (runs of ``signoff sim corners/crossings.toml BENCH`` on the design of
+commit 1ae8b3a). VDD and VDDPA move together, high (1.98 and 3.6 V) or low
+(1.62 and 3.0 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain
+     - K min
+     - Slowest bias node
+     - Quiescent power
+     - P1dB
+     - PAE
+     - Peak Vds
+     - imd3_est_dbc
+   * - ff, 85 C, high supplies
+     - 26.5 dB
+     - 178
+     - 29.9 ns
+     - 91.3 mW
+     - 13.3 dBm (missed)
+     - 18.0 %
+     - 1.42 V
+     - -30.4 dBc
+   * - ff, 85 C, low supplies
+     - 22.6 dB
+     - 272
+     - 30.2 ns
+     - 57.7 mW
+     - 11.6 dBm (missed)
+     - 18.0 %
+     - 1.19 V
+     - -31.0 dBc
+   * - ss, 85 C, high supplies
+     - 28.0 dB
+     - 125
+     - 41.8 ns
+     - 80.0 mW
+     - 17.2 dBm
+     - 34.9 %
+     - 1.58 V
+     - -30.7 dBc
+   * - ss, -40 C, high supplies
+     - 30.2 dB
+     - 120
+     - 36.0 ns
+     - 73.5 mW
+     - 17.8 dBm
+     - 39.5 %
+     - 1.72 V
+     - -31.1 dBc
+   * - ff, -40 C, high supplies, high passives
+     - 33.0 dB
+     - 107
+     - 35.7 ns
+     - 90.7 mW
+     - 15.9 dBm
+     - 28.5 %
+     - 1.44 V
+     - -28.8 dBc
+   * - ss, 85 C, low supplies, low passives
+     - 25.3 dB
+     - 87
+     - 30.7 ns
+     - 55.7 mW
+     - 13.8 dBm (missed)
+     - 26.3 %
+     - 1.20 V
+     - -30.4 dBc
+
+B1 stays positive, no junction comes within 0.12 V of forward bias, and each CS
+gate's mean moves at most 0.31 mV at every crossing. Three crossings miss the
+14 dBm of output P1dB. At each of them the stack keeps at least 0.19 V of Vds at
+P1dB, so the knee is not the cause. At 85 C with ff transistors the CS device's
+transfer is nearly straight at 12 mA, and its current clips on the negative
+half-cycle long before the stack's voltage runs out (22 mA of peak current is
+needed at 11.6 dBm into the stack's load). The expansion that a deeper class-AB
+point gives at tt is missing there.
+
+We tried the main mirror at 24, 20 and 18 fingers (single ramps at each of the
+three crossings and at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fingers
+     - ff, 85 C, high
+     - ff, 85 C, low
+     - ss, 85 C, low passives
+     - imd3_est_dbc at tt
+   * - 24
+     - 13.3 dBm
+     - 11.6 dBm
+     - 13.8 dBm
+     - -30.9 dBc
+   * - 20
+     - 14.0 dBm
+     - 12.3 dBm
+     - 14.1 dBm
+     - -30.6 dBc
+   * - 18
+     - 14.8 dBm
+     - 12.7 dBm
+     - 14.4 dBm
+     - -29.8 dBc
+
+No ratio mends the low-supply ff crossing, and the ratios that help the others
+push imd3_est_dbc at tt past the -30 dBc that the imd3 row holds, so 24 fingers
+stay and the three crossings stand in the pending list with their best figures.
+The mend needs a main-stage bias that follows the CS device's transfer over
+temperature instead of a fixed current, which the plan's bias (no amplifier,
+current from IREF alone) cannot give. It belongs with the envelope-aware
+main-stage bias planned for later, and needs its own review.
