@@ -123,6 +123,11 @@ quiescent run a corner) the main stage draws 12.2 mA at tt, 12.2 mA at ss_hot,
 highest, and at ss_cold, where it is lowest. Quiescent power at ff_cold is
 88 mW, under the 100 mW that the specification holds at tt.
 
+The quiescent bench's eight mismatch samples at tt (whole CI run of commit
+0c12d14) spread the main stage's current from 10.8 to 14.2 mA (12.0 mA without
+mismatch), the driver's from 10.8 to 13.8 mA (12.4 mA), VLIN from 0.671 to
+0.685 V (0.677 V) and the quiescent power from 57.9 to 72.8 mW.
+
 The mismatch runs draw one mismatch value for each mirror leg. The kit's
 models scale the mismatch with the device's own area, not with ``m``, so a leg
 of 24 fingers gets the spread of a single finger. The quiescent and gain
@@ -172,6 +177,19 @@ peak 1.22 deg, so that side opposes pa_nolin's AM-PM as it should. The ratio is
 voltage gain (about 8), so a larger correction needs a lower driver voltage
 gain or a narrower C-V transition.
 
+The repairs since then have removed most of pa_nolin's AM-PM, and the linearizer
+now over-corrects. In the whole CI run of commit 0c12d14 (linearizer bench at
+tt, extracted core, 5 ps step, phase after the 21-cycle running mean) pa_nolin's
+phase moves +0.01 deg from -20 dBm to P1dB and 0.35 deg peak to peak, while the
+PA with the linearizer moves +0.85 deg and 0.94 deg peak to peak. The ratio is
+0.37. The filtered main replica no longer lets the CS gate's bias fall with
+drive, and that fall was what made pa_nolin's phase lag. MP with 64 fingers
+still pushes the phase as far as it did with 96, because x and VLIN are
+unchanged. Both figures are far inside the 6 deg row. The next step is to bring
+VLIN nearer MP's inflection (a res_high_po from the replica's drain to its gate,
+as the bias schematic notes) or to use fewer MP fingers, and to take the sign
+again from pa_nolin's ramp at every corner. We did not do it in this round.
+
 Block benches without the kit's compatibility mode
 --------------------------------------------------
 
@@ -216,9 +234,9 @@ and the CS gate followed.
 Fix: the isolation resistor is 1 kohm and the replica's side carries 3.6 pF to
 VSS (53 ohm at f0), so the replica sees about 5 % of the bias node's ripple. The
 ramp prints each CS gate's cycle-mean shift from -20 dBm to P1dB, and the
-project's row gate_shift holds it to 10 mV. The ramps of the chosen design read
-0.26 mV at tt and 0.25 mV at ff_cold (extracted core, 5 ps step, runs under
-``signoff sim signoff/pa.toml ramp``).
+project's row gate_shift holds it to 10 mV. The whole CI run of commit 0c12d14
+reads 0.26 mV at tt, 0.11 mV at ss_hot, 0.13 mV at ss_cold and 0.24 mV at
+ff_cold (extracted core), and output P1dB at ff_cold is 14.8 dBm.
 
 Time step and simulator noise
 -----------------------------
@@ -248,7 +266,11 @@ that the mean removes a +-0.5 deg alternating error and keeps a known AM-PM.
 A 5 ps ramp over the first cut's span (-25 to -3 dBm) took 29 minutes of CPU.
 The ramp now runs from -21 dBm, which leaves the first dB for the small-signal
 reference, to -6 dBm, 4 dB past the highest input P1dB over the corners
-(-10.1 dBm at tt).
+(-9.8 dBm at tt). Even so, in the whole CI run of commit 0c12d14 the four ramps
+and the two ramps of the linearizer bench each ran about 24 minutes of wall
+time while all eight cores were busy (18 to 23 minutes of CPU in single runs),
+which is past the 20 minutes aimed at for a single run. The whole run took
+30 minutes and 149 minutes of CPU.
 
 Stack swing division
 --------------------
@@ -376,9 +398,9 @@ Corner crossings
 
 ``make crossings`` runs the sparam, bias, quiescent and ramp benches at the six
 crossings that CI does not run, with the extracted core and 24 main-mirror
-fingers (runs of ``signoff sim corners/crossings.toml BENCH`` on the design of
-commit 1ae8b3a). VDD and VDDPA move together, high (1.98 and 3.6 V) or low
-(1.62 and 3.0 V).
+fingers (runs of ``signoff sim corners/crossings.toml BENCH`` on the circuits
+and layout of commit 27f0d93, which are unchanged since). VDD and VDDPA move
+together, high (1.98 and 3.6 V) or low (1.62 and 3.0 V).
 
 .. list-table::
    :header-rows: 1

@@ -131,8 +131,10 @@ Second review
 Review of the first cut
 -----------------------
 
-The first transistor cut was reviewed against its whole sign-off runs and single
-ramps at the crossings. Each case below names the run that now covers it. The
+The first transistor cut's whole sign-off runs and its single ramps at the
+crossings were read as a design review would read them, and the plan's new
+sections were read by a reviewer who had only the specification, the plan and
+the project. Each case below names the run that now covers it. The
 figures quoted in the fixes are listed with their runs in the design notes.
 
 .. list-table::
@@ -182,7 +184,12 @@ figures quoted in the fixes are listed with their runs in the design notes.
        one-thread ngspice processes side by side in one command bench. The
        drawn cells are extracted with parallel devices merged, capacitance
        only. The ramp spans -21 to -4 dBm.
-     - The CI time of a whole clean-clone run, and one timed extracted ramp.
+     - The whole clean-clone CI run took 30 minutes on 8 cores and 149
+       minutes of CPU. An extracted ramp takes 18 to 23 minutes of CPU on the
+       5 ps step that the step check asked for (design notes), and the
+       linearizer's two ramps run side by side in the same time. The ramps
+       ran about 24 minutes in CI, past the 20 minutes aimed at for a
+       single run.
    * - F5. imd3_est_dbc was -30.4 dBc at tt against -30 dBc.
      - risk
      - The main stage's class-AB point was searched over its mirror ratio

@@ -17,28 +17,44 @@ Every block is a hand-written SPICE subcircuit in `cells/`. The driver, lineariz
 
 ## Results
 
-All figures come from the schematic, in one whole `signoff run signoff/pa.toml` in a clean clone of commit 8678b8f (2026-12-20). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
+The figures below come from one whole `bash .ci/run` in a clean clone of commit 0c12d14, which ran `signoff run` on signoff/pa.toml and signoff/core.toml. Every pa row simulates the driver, linearizer and bias from their merged extractions (capacitance only) and the main stage, matches and linearizer inductor from their schematics. The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
 
 | Row | Limit | tt | Worst corner | State |
 |---|---|---|---|---|
-| gain (S21 at 836.5 MHz) | at least 18 dB | 27.5 dB | 26.4 dB (ss_hot) | met |
-| gain_mismatch (16 samples, tt) | at least 18 dB | 26.7 dB (least sample) | | met |
-| p1db | at least 14 dBm | 15.8 dBm | 12.9 dBm (ff_cold) | missed at ff_cold, pending |
-| vds_peak | at most 2.0 V | 1.35 V | 1.39 V (ss_cold) | met |
+| gain (S21 at 836.5 MHz) | at least 18 dB | 27.2 dB | 26.2 dB (ss_hot) | met |
+| gain_mismatch (16 samples, tt) | at least 18 dB | 26.1 dB (least sample) | | met |
+| p1db | at least 14 dBm | 16.4 dBm | 14.7 dBm (ss_hot) | met |
+| vds_peak | at most 2.0 V | 1.42 V | 1.53 V (ss_cold) | met |
 | junction (largest forward voltage) | at most 0.1 V | -0.16 V | -0.13 V (ss_cold) | met |
-| ampm (-20 dBm to P1dB) | at most 6 deg | 1.10 deg | 1.38 deg (ss_hot) | met |
-| stability_k (50 MHz to 6 GHz) | above 1 | 87.6 | 57.3 (ss_hot) | met |
-| stability_b1 | above 0 | 0.0099 | 0.0098 (ss_cold) | met |
-| function (gain 1 us after PD falls) | at least 18 dB | 27.0 dB | 26.0 dB (ss_hot) | met |
-| pae at P1dB | at least 30 % | 33.2 % | | met |
-| quiescent_power | at most 100 mW | 64.9 mW | | met |
+| ampm (-20 dBm to P1dB) | at most 6 deg | 0.94 deg | 1.02 deg (ss_hot) | met |
+| stability_k (50 MHz to 6 GHz) | above 1 | 139 | 99 (ff_cold) | met |
+| stability_b1 | above 0 | 0.0098 | 0.0098 (ss_cold) | met |
+| function (gain 1 us after PD falls) | at least 18 dB | 27.0 dB | 26.1 dB (ss_hot) | met |
+| pae at P1dB | at least 30 % | 35.5 % | | met |
+| quiescent_power | at most 100 mW | 64.8 mW | | met |
 | imd3, model_gain, model_phase | | | | model not built, pending |
-| s11 (stretch) | at most -10 dB | -9.9 dB | | missed, printed |
-| ampm_halved (stretch) | at least 2 | 1.29 | | missed, printed |
-| gain_ceiling (own row) | at most 35 dB | 27.5 dB | 32.5 dB (ff_cold) | met |
-| bias_settling (own row) | at most 50 ns | 766 ns | 1009 ns (ss_cold) | missed, pending |
+| s11 (stretch) | at most -10 dB | -10.01 dB | | met, printed |
+| ampm_halved (stretch) | at least 2 | 0.37 | | missed, printed |
+| gain_ceiling (own row) | at most 35 dB | 27.2 dB | 32.2 dB (ff_cold) | met |
+| bias_tau (own row) | at most 50 ns | 33.5 ns | 42.3 ns (ss_hot) | met |
+| gate_shift (own row) | at most 10 mV | 0.26 mV | 0.26 mV (tt) | met |
+| quiescent_mismatch (own row, 8 samples, tt) | at most 100 mW | 72.8 mW (largest sample) | | met |
+| core: function, drawn core extracted | at least 18 dB | 27.0 dB | 26.1 dB (ss_hot) | met |
 
-The ramp also prints figures that no row holds. At tt: input P1dB -10.6 dBm, peak MP Vsg 1.35 V, driver back-off at least 7.5 dB (the driver does not reach its own 1 dB point within the ramp, so this is a lower bound), and imd3_est_dbc -30.4 dBc. That last figure is an estimate from the ramp's own AM-AM and AM-PM tables, not a two-tone run. The quiescent bench gives the DC Vds of the stacked devices (0.82 V each in the main stack at tt), and the function bench the settling time of each gate bias node.
+signoff/core.toml also passes DRC (KLayout and Magic), LVS and extraction of the three drawn cells, and its planted layout fault (a main-mirror finger left out) fails LVS as it should. The verdicts were SIGNOFF PASS for core and SIGNOFF OPEN for pa. The CI run took 30 minutes on 8 cores, with 149 minutes of CPU.
+
+The drawn core against its schematic at tt, both from single `signoff sim signoff/pa.toml BENCH --corner tt` runs of the same design (the schematic run with the layout keys taken out):
+
+| Figure | Schematic | Extracted core |
+|---|---|---|
+| function gain_db | 27.8 dB | 27.0 dB |
+| function off_gain_db (PD high) | -60.8 dB | -56.8 dB |
+| ramp p1db_dbm | 16.37 dBm | 16.40 dBm |
+| ramp gain_small_db | 28.0 dB | 27.2 dB |
+| ramp pae_pct | 35.3 % | 35.5 % |
+| ramp imd3_est_dbc | -31.0 dBc | -30.8 dBc |
+
+The extracted figures in this table are those of the CI run. The ramp also prints figures that no row holds. At tt: input P1dB -9.8 dBm, each stacked device's minimum Vds at P1dB (0.19, 0.20, 0.16 and 0.17 V), peak MP Vsg 1.29 V, and imd3_est_dbc -30.8 dBc (-30.6 at ss_hot, -30.9 at ss_cold, -28.5 at ff_cold). That last figure is an estimate from the ramp's own AM-AM and AM-PM tables, not a two-tone run. The quiescent bench prints each stage's current (12.0 mA main, 12.4 mA driver at tt) and VLIN, and the function bench the wake-up of each bias node after a real power-down (260 ns at worst, MP's gate). The corner crossings outside CI are in doc/design_notes.rst, and three of them miss P1dB (see `signoff/pending`).
 
 ## Ports
 
