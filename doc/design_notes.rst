@@ -126,7 +126,7 @@ highest, and at ss_cold, where it is lowest. Quiescent power at ff_cold is
 The quiescent bench's eight mismatch samples at tt (whole CI run of commit
 0c12d14) spread the main stage's current from 10.8 to 14.2 mA (12.0 mA without
 mismatch), the driver's from 10.8 to 13.8 mA (12.4 mA), VLIN from 0.671 to
-0.685 V (0.677 V) and the quiescent power from 57.9 to 72.8 mW.
+0.685 V (0.677 V) and the quiescent power from 57.8 to 72.8 mW.
 
 The mismatch runs draw one mismatch value for each mirror leg. The kit's
 models scale the mismatch with the device's own area, not with ``m``, so a leg
@@ -180,8 +180,8 @@ gain or a narrower C-V transition.
 The repairs since then have removed most of pa_nolin's AM-PM, and the linearizer
 now over-corrects. In the whole CI run of commit 0c12d14 (linearizer bench at
 tt, extracted core, 5 ps step, phase after the 21-cycle running mean) pa_nolin's
-phase moves +0.01 deg from -20 dBm to P1dB and 0.35 deg peak to peak, while the
-PA with the linearizer moves +0.85 deg and 0.94 deg peak to peak. The ratio is
+phase moves +0.03 deg from -20 dBm to P1dB and 0.34 deg peak to peak, while the
+PA with the linearizer moves +0.82 deg and 0.92 deg peak to peak. The ratio is
 0.37. The filtered main replica no longer lets the CS gate's bias fall with
 drive, and that fall was what made pa_nolin's phase lag. MP with 64 fingers
 still pushes the phase as far as it did with 96, because x and VLIN are
@@ -235,7 +235,7 @@ Fix: the isolation resistor is 1 kohm and the replica's side carries 3.6 pF to
 VSS (53 ohm at f0), so the replica sees about 5 % of the bias node's ripple. The
 ramp prints each CS gate's cycle-mean shift from -20 dBm to P1dB, and the
 project's row gate_shift holds it to 10 mV. The whole CI run of commit 0c12d14
-reads 0.26 mV at tt, 0.11 mV at ss_hot, 0.13 mV at ss_cold and 0.24 mV at
+reads 0.27 mV at tt, 0.10 mV at ss_hot, 0.13 mV at ss_cold and 0.24 mV at
 ff_cold (extracted core), and output P1dB at ff_cold is 14.8 dBm.
 
 Time step and simulator noise
@@ -266,11 +266,13 @@ that the mean removes a +-0.5 deg alternating error and keeps a known AM-PM.
 A 5 ps ramp over the first cut's span (-25 to -3 dBm) took 29 minutes of CPU.
 The ramp now runs from -21 dBm, which leaves the first dB for the small-signal
 reference, to -6 dBm, 4 dB past the highest input P1dB over the corners
-(-9.8 dBm at tt). Even so, in the whole CI run of commit 0c12d14 the four ramps
-and the two ramps of the linearizer bench each ran about 24 minutes of wall
-time while all eight cores were busy (18 to 23 minutes of CPU in single runs),
-which is past the 20 minutes aimed at for a single run. The whole run took
-30 minutes and 149 minutes of CPU.
+(-9.8 dBm at tt). Even so, the four ramps and the two ramps of the linearizer
+bench each take 18 to 23 minutes of CPU in single runs, and about 22 minutes of
+wall time in the whole CI run of commit 0c12d14 with all eight cores busy,
+which is past the 20 minutes aimed at for a single run. That CI run took 26
+minutes and 135 minutes of CPU. The same netlists gave output P1dB within
+0.02 dB and AM-PM within 0.03 deg of an earlier whole run of commit ae20004,
+whose merged extractions list the same capacitors in another order.
 
 Stack swing division
 --------------------

@@ -184,11 +184,11 @@ figures quoted in the fixes are listed with their runs in the design notes.
        one-thread ngspice processes side by side in one command bench. The
        drawn cells are extracted with parallel devices merged, capacitance
        only. The ramp spans -21 to -4 dBm.
-     - The whole clean-clone CI run took 30 minutes on 8 cores and 149
+     - The whole clean-clone CI run took 26 minutes on 8 cores and 135
        minutes of CPU. An extracted ramp takes 18 to 23 minutes of CPU on the
        5 ps step that the step check asked for (design notes), and the
        linearizer's two ramps run side by side in the same time. The ramps
-       ran about 24 minutes in CI, past the 20 minutes aimed at for a
+       ran about 22 minutes in CI, past the 20 minutes aimed at for a
        single run.
    * - F5. imd3_est_dbc was -30.4 dBc at tt against -30 dBc.
      - risk

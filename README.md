@@ -23,38 +23,37 @@ The figures below come from one whole `bash .ci/run` in a clean clone of commit 
 |---|---|---|---|---|
 | gain (S21 at 836.5 MHz) | at least 18 dB | 27.2 dB | 26.2 dB (ss_hot) | met |
 | gain_mismatch (16 samples, tt) | at least 18 dB | 26.1 dB (least sample) | | met |
-| p1db | at least 14 dBm | 16.4 dBm | 14.7 dBm (ss_hot) | met |
+| p1db | at least 14 dBm | 16.38 dBm | 14.68 dBm (ss_hot) | met |
 | vds_peak | at most 2.0 V | 1.42 V | 1.53 V (ss_cold) | met |
 | junction (largest forward voltage) | at most 0.1 V | -0.16 V | -0.13 V (ss_cold) | met |
-| ampm (-20 dBm to P1dB) | at most 6 deg | 0.94 deg | 1.02 deg (ss_hot) | met |
+| ampm (-20 dBm to P1dB) | at most 6 deg | 0.92 deg | 1.03 deg (ss_hot) | met |
 | stability_k (50 MHz to 6 GHz) | above 1 | 139 | 99 (ff_cold) | met |
 | stability_b1 | above 0 | 0.0098 | 0.0098 (ss_cold) | met |
 | function (gain 1 us after PD falls) | at least 18 dB | 27.0 dB | 26.1 dB (ss_hot) | met |
-| pae at P1dB | at least 30 % | 35.5 % | | met |
+| pae at P1dB | at least 30 % | 35.4 % | | met |
 | quiescent_power | at most 100 mW | 64.8 mW | | met |
 | imd3, model_gain, model_phase | | | | model not built, pending |
 | s11 (stretch) | at most -10 dB | -10.01 dB | | met, printed |
 | ampm_halved (stretch) | at least 2 | 0.37 | | missed, printed |
 | gain_ceiling (own row) | at most 35 dB | 27.2 dB | 32.2 dB (ff_cold) | met |
 | bias_tau (own row) | at most 50 ns | 33.5 ns | 42.3 ns (ss_hot) | met |
-| gate_shift (own row) | at most 10 mV | 0.26 mV | 0.26 mV (tt) | met |
+| gate_shift (own row) | at most 10 mV | 0.27 mV | 0.27 mV (tt) | met |
 | quiescent_mismatch (own row, 8 samples, tt) | at most 100 mW | 72.8 mW (largest sample) | | met |
 | core: function, drawn core extracted | at least 18 dB | 27.0 dB | 26.1 dB (ss_hot) | met |
 
-signoff/core.toml also passes DRC (KLayout and Magic), LVS and extraction of the three drawn cells, and its planted layout fault (a main-mirror finger left out) fails LVS as it should. The verdicts were SIGNOFF PASS for core and SIGNOFF OPEN for pa. The CI run took 30 minutes on 8 cores, with 149 minutes of CPU.
+signoff/core.toml also passes DRC (KLayout and Magic), LVS and extraction of the three drawn cells, and its planted layout fault (a main-mirror finger left out) fails LVS as it should. The verdicts were SIGNOFF PASS for core and SIGNOFF OPEN for pa. The CI run took 26 minutes on 8 cores, with 135 minutes of CPU.
 
 The drawn core against its schematic at tt, both from single `signoff sim signoff/pa.toml BENCH --corner tt` runs of the same design (the schematic run with the layout keys taken out):
 
 | Figure | Schematic | Extracted core |
 |---|---|---|
 | function gain_db | 27.8 dB | 27.0 dB |
-| function off_gain_db (PD high) | -60.8 dB | -56.8 dB |
-| ramp p1db_dbm | 16.37 dBm | 16.40 dBm |
+| ramp p1db_dbm | 16.37 dBm | 16.38 dBm |
 | ramp gain_small_db | 28.0 dB | 27.2 dB |
-| ramp pae_pct | 35.3 % | 35.5 % |
-| ramp imd3_est_dbc | -31.0 dBc | -30.8 dBc |
+| ramp pae_pct | 35.3 % | 35.4 % |
+| ramp imd3_est_dbc | -31.0 dBc | -30.9 dBc |
 
-The extracted figures in this table are those of the CI run. The ramp also prints figures that no row holds. At tt: input P1dB -9.8 dBm, each stacked device's minimum Vds at P1dB (0.19, 0.20, 0.16 and 0.17 V), peak MP Vsg 1.29 V, and imd3_est_dbc -30.8 dBc (-30.6 at ss_hot, -30.9 at ss_cold, -28.5 at ff_cold). That last figure is an estimate from the ramp's own AM-AM and AM-PM tables, not a two-tone run. The quiescent bench prints each stage's current (12.0 mA main, 12.4 mA driver at tt) and VLIN, and the function bench the wake-up of each bias node after a real power-down (260 ns at worst, MP's gate). The corner crossings outside CI are in doc/design_notes.rst, and three of them miss P1dB (see `signoff/pending`).
+The extracted figures in this table are those of the CI run. The ramp also prints figures that no row holds. At tt: input P1dB -9.8 dBm, each stacked device's minimum Vds at P1dB (0.19, 0.20, 0.16 and 0.17 V), peak MP Vsg 1.29 V, and imd3_est_dbc -30.9 dBc (-30.7 at ss_hot, -30.9 at ss_cold, -28.5 at ff_cold). That last figure is an estimate from the ramp's own AM-AM and AM-PM tables, not a two-tone run. The quiescent bench prints each stage's current (12.0 mA main, 12.4 mA driver at tt) and VLIN, and the function bench the wake-up of each bias node after a real power-down (260 ns at worst, MP's gate). The corner crossings outside CI are in doc/design_notes.rst, and three of them miss P1dB (see `signoff/pending`).
 
 ## Ports
 
