@@ -514,3 +514,14 @@ The mend needs a main-stage bias that follows the CS device's transfer over
 temperature instead of a fixed current, which the plan's bias (no amplifier,
 current from IREF alone) cannot give. It belongs with the envelope-aware
 main-stage bias planned for later, and needs its own review.
+
+Slow quiescent bench on the extracted core
+------------------------------------------
+
+With the three cells extracted, the quiescent bench (no input, Gear, steps of up
+to 1 ns over 1 us) ran for more than 17 minutes of CPU at tt and had not ended.
+A 100 ns piece of it took 9180 accepted and 5248 rejected steps, and RFOUT
+carried 30 mV of ringing with no input. The same netlist on 10 ps steps shows
+no signal above 0.1 nV, so the ringing was the integrator's, not the PA's. The
+bench now runs 300 ns on 20 ps steps and averages the last 100 ns, which takes
+seconds and gives 64.8 mW at tt.
