@@ -270,9 +270,10 @@ reference, to -6 dBm, 4 dB past the highest input P1dB over the corners
 bench each take 18 to 23 minutes of CPU in single runs, and about 22 minutes of
 wall time in the whole CI run of commit 0c12d14 with all eight cores busy,
 which is past the 20 minutes aimed at for a single run. That CI run took 26
-minutes and 135 minutes of CPU. The same netlists gave output P1dB within
-0.02 dB and AM-PM within 0.03 deg of an earlier whole run of commit ae20004,
-whose merged extractions list the same capacitors in another order.
+minutes and 135 minutes of CPU. Whole runs of the same circuits do not repeat
+to the last digit: the runs of commits ae20004, 0c12d14 and f9c1e78 spread
+output P1dB by up to 0.03 dB and AM-PM by up to 0.04 deg, which sets how far
+apart two figures must be before they say anything.
 
 Stack swing division
 --------------------
