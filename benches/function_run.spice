@@ -21,6 +21,7 @@ rsource source RFIN 50
 
 .save v(source) v(RFOUT) v(PD)
 .save v(x1.gd) v(x1.xlin.mpg) v(x1.gm) v(x1.vgd1) v(x1.vgm1)
+.save i(vvdd) i(vvddpa)
 
 .control
 set num_threads=1
@@ -28,4 +29,12 @@ set filetype=binary
 let step = 1/(836.5e6*32)
 tran $&step 1.31u 0 10p uic
 write function.raw
+
+* SUPPLY CURRENTS IN POWER-DOWN
+meas tran pd_vdd avg i(vvdd) from=200n to=290n
+meas tran pd_vddpa avg i(vvddpa) from=200n to=290n
+let pd_vdd_ua = -1e6*pd_vdd
+let pd_vddpa_ua = -1e6*pd_vddpa
+echo "pd_vdd_ua = $&pd_vdd_ua"
+echo "pd_vddpa_ua = $&pd_vddpa_ua"
 .endc

@@ -18,6 +18,7 @@ foreach {name amplifier} $amplifiers {
     set deck [open [file join $runDir $name ramp.sp] w]
     puts $deck "digstack ramp of $amplifier for the linearizer comparison"
     puts $deck ".option num_threads=1 interp method=gear"
+    puts $deck ".param step_max=5p"
     puts $deck ".include $env(SIGNOFF_HEADER)"
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck ".include $root/cells/$amplifier.spice"

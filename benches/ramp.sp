@@ -1,5 +1,7 @@
 digstack slow input ramp for compression, AM-PM and PAE
 .option num_threads=1 interp method=gear
+* A 10 ps step moved P1dB by 0.13 dB and AM-PM by 0.14 deg against 5 ps at tt.
+.param step_max=5p
 .include $ROOT/cells/pa.spice
 .include $ROOT/benches/supplies.spice
 

@@ -13,12 +13,14 @@ rsource source RFIN 50
 
 .save v(source) v(RFOUT) v(VDD) v(VDDPA) i(vvdd) i(vvddpa)
 
+* The including deck sets the method and step_max, the largest time step.
+.csparam tmax={step_max}
+
 .control
 set num_threads=1
 set filetype=binary
 let step = 1/(836.5e6*32)
 let stop = 100e-9 + 15/4e6
-* A 10 ps step moved P1dB by 0.13 dB and AM-PM by 0.14 deg against 5 ps at tt.
-tran $&step $&stop 0 5p
+tran $&step $&stop 0 $&tmax
 write ramp.raw
 .endc

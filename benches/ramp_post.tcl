@@ -121,3 +121,11 @@ set table [pameas::envelope_table [dict get $source amplitude] [dict get $output
 lassign [pameas::imd3 $table 50.0 [dict get $figures p1db_dbm]] tone dbc
 puts [format "imd3_est_dbc = %.4f" $dbc]
 puts "# imd3_est_dbc is an estimate from the ramp's AM-AM and AM-PM tables, not a two-tone run"
+
+# CURVES FOR THE DATASHEET
+set channel [open [file join $env(SIGNOFF_DIR) ramp_curve.dat] w]
+puts $channel "# input_dbm output_dbm gain_db phase_deg pae_pct"
+foreach row [pameas::ramp_curve $figures $supplies] {
+    puts $channel [format "%.4f %.4f %.4f %.4f %.3f" {*}$row]
+}
+close $channel

@@ -33,5 +33,10 @@ let kmin = vecmin(k)
 let b1min = vecmin(b1)
 echo "k_min = $&kmin"
 echo "b1_min = $&b1min"
+
+* CURVES FOR THE DATASHEET
+let s21_db = db(S_2_1)
+let s11_db = db(S_1_1)
+wrdata sparam.dat s21_db s11_db
 .endc
 .end

@@ -526,3 +526,160 @@ carried 30 mV of ringing with no input. The same netlist on 10 ps steps shows
 no signal above 0.1 nV, so the ringing was the integrator's, not the PA's. The
 bench now runs 300 ns on 20 ps steps and averages the last 100 ns, which takes
 seconds and gives 64.8 mW at tt.
+
+Complex-envelope model
+----------------------
+
+The model (``model/pa_envelope.sv``) takes the input envelope as in-phase and
+quadrature reals, looks up the load amplitude and the phase shift against the
+input amplitude, and interpolates linearly between rows. Below the first row
+it keeps the first row's gain and phase. Above the last row it holds the last
+row and asserts ``beyond``, and the bench's runner stops on that, so no figure
+rests on an extrapolation. The table is read at start-up from the file named
+by ``+table=``. It starts with a line ``rows N`` and must hold exactly N rows of
+three numbers in rising input amplitude. Fewer rows stop the run as a truncated
+table, and a short row, a word, a NaN or a falling amplitude stop it as a
+garbled one. One compiled image serves every corner.
+
+The model bench (``benches/model.tcl``) does this at each corner:
+
+1. It runs its own ramp on the transistors, the ramp bench's drive and
+   measurement, and writes the table from it, one row per 0.05 dB of drive
+   (286 rows from -21 to -6 dBm).
+2. It runs a constant drive 3 dB below that ramp's input P1dB for 400 ns, more
+   than nine of the slowest bias node's time constants (bias_tau, 42.3 ns at
+   worst), and takes gain and phase over the
+   last 20 whole cycles. It also prints how far both moved over the last
+   100 ns (cw_drift_db and cw_drift_deg).
+3. It runs the model in Icarus at the same input and prints the absolute gain
+   and phase differences, the phase wrapped to +-180 deg first.
+4. It sets two tones 4 MHz apart on the model, each 6 dB below the output P1dB
+   by 40 steps of bisection on the tone drive, and extracts the tones and
+   third-order products from 256 envelope samples over two beat periods.
+   imd3_dbc is printed at every corner and the imd3 row holds it at tt.
+
+The two-tone IMD3 on the model reads the same as imd3_est_dbc computed from the
+same table in Tcl, to 1e-10 dB, because both are the same memoryless
+arithmetic. It differs from the ramp bench's estimate only through the model
+bench's own ramp.
+
+At tt (``signoff sim signoff/pa.toml model --corner tt``, extracted core) the
+constant drive at -12.77 dBm gives 20.883 dB and -106.653 deg, and the model
+20.888 dB and -106.611 deg. The errors are 0.005 dB and 0.041 deg against the
+0.5 dB and 1.5 deg allowed. The constant-drive run moved 0.001 dB and 0.009
+deg over its last 100 ns. The two tones give -30.96 dBc, 0.96 dB inside the
+imd3 row.
+
+Time step of the model bench
+----------------------------
+
+The ramp bench's Gear steps of 5 ps cost 11 to 13 minutes of one core at tt on
+a quiet machine and about 20 minutes in the whole CI run. The model bench
+repeats that ramp at every corner, which would have added about 90 minutes of
+CPU to CI. Trapezoidal steps of 10 ps run four times faster, so we tried them
+on the ramp bench first (``signoff sim signoff/pa.toml ramp --corner tt``, one
+run each, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method and step
+     - Wall time
+     - P1dB
+     - AM-PM
+     - PAE
+     - imd3_est_dbc
+   * - Gear 5 ps (the ramp bench)
+     - 11.4 min
+     - 16.401 dBm
+     - 0.968 deg
+     - 35.50 %
+     - -30.82 dBc
+   * - trapezoidal 5 ps
+     - 11.7 min
+     - 16.384 dBm
+     - 0.838 deg
+     - 35.44 %
+     - -30.97 dBc
+   * - trapezoidal 10 ps
+     - 5.2 min
+     - 16.395 dBm
+     - 0.987 deg
+     - 35.47 %
+     - -30.96 dBc
+
+Against its own half step, the 10 ps trapezoidal ramp moves P1dB by 0.011 dB
+but AM-PM by 0.149 deg, past the 0.1 deg that the plan allows, so the ramp
+bench and the linearizer comparison keep Gear at 5 ps. The AM-PM spread of
+these runs, 0.84 to 0.99 deg at 5 ps and below, is about what the simulator's
+cycle-to-cycle phase noise leaves after the 21-cycle mean (see "Time step and
+simulator noise"), so the AM-PM figure is good to about 0.1 deg whatever the
+method.
+
+The model bench prints no AM-PM. Its figures, checked the same way on the
+model bench at tt, move far less than their limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method and step
+     - Wall time
+     - gain_error_db
+     - phase_error_deg
+     - imd3_dbc
+     - P1dB of its ramp
+   * - trapezoidal 5 ps
+     - 14.9 min
+     - 0.0171
+     - 0.0290
+     - -30.973
+     - 16.385 dBm
+   * - trapezoidal 10 ps
+     - 6.7 min
+     - 0.0048
+     - 0.0413
+     - -30.961
+     - 16.396 dBm
+
+The model bench therefore runs its ramp and its constant drive on trapezoidal
+steps of 10 ps (both runs of five at once on 8 cores, so the wall times are
+longer than a quiet machine's).
+
+Model fault
+-----------
+
+The imd3 row keeps 0.96 dB of margin at tt, and the plan asked for a slip that
+fails it without weakening the design. AM-PM moves IMD3 little, so the slip
+was chosen among main-mirror finger counts, which move the main stage's
+class-AB point. Each was applied to the schematic and the layout alike, so that
+LVS still matches, and run on the model bench at tt. Those first runs stopped
+at the upper bound of the tone bisection, which lay a rounding error past the
+table's last row (the bound now stays a part in a million inside it), so their
+imd3_dbc was computed afterwards from each run's own table with the same
+procedures. Currents are the design's 12 mA scaled by the finger ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Main mirror fingers
+     - Main stage current
+     - Output P1dB
+     - imd3_dbc
+   * - 24 (the design)
+     - 12 mA
+     - 16.40 dBm
+     - -30.96 dBc
+   * - 18
+     - about 9 mA
+     - 17.04 dBm
+     - -29.64 dBc
+   * - 16
+     - about 8 mA
+     - 17.27 dBm
+     - -28.88 dBc
+
+Both fail the row, 16 fingers by 1.1 dB, which is well clear of the run-to-run
+spread, so ``tests/faults/low_main_current.patch`` plants 16. The lower
+current raises output P1dB, so the ramp rows would not catch this slip. The
+model's agreement holds with it in place (0.001 dB and 0.051 deg), which shows
+that the row fails on the circuit's IMD3, not on a model error.

@@ -1,23 +1,6 @@
 package require pameas
 source [file join $casesDir synthetic.tcl]
 
-proc near {value expected tolerance} {
-    if {abs($value - $expected) <= $tolerance} {
-        return ok
-    }
-    return "[format %.6g $value] is not within $tolerance of [format %.6g $expected]"
-}
-
-proc fails {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "no error"
-    }
-    if {![string match $pattern $message]} {
-        return "wrong error: $message"
-    }
-    return ok
-}
-
 # KNOWN SINES FROM NGSPICE
 set sinesRaw [file join $workDir sines.raw]
 set here [pwd]
@@ -157,6 +140,27 @@ test ramp-pae {PAE from output, available input and a fixed 40 mA at 3.3 V} -bod
     set out [expr {1e-3 * pow(10.0, [dict get $lagRamp p1db_dbm] / 10.0)}]
     set in [expr {1e-3 * pow(10.0, [dict get $lagRamp p1db_in_dbm] / 10.0)}]
     near [dict get $lagRamp pae_pct] [expr {100.0 * ($out - $in) / (3.3 * 0.04)}] 0.05
+} -result ok
+
+test ramp-curve-columns {curve rows rise 0.1 dB apart, gain is output over input, PAE as at P1dB} -body {
+    set supply [list [list 3.3 [lrepeat [llength [dict get $lagRamp pin]] 0.04]]]
+    set rows [pameas::ramp_curve $lagRamp $supply]
+    set steps [lmap a [lrange $rows 0 end-1] b [lrange $rows 1 end] {expr {[lindex $b 0] - [lindex $a 0] >= 0.1}}]
+    set gains [lmap row $rows {expr {abs([lindex $row 2] - ([lindex $row 1] - [lindex $row 0])) < 1e-12}}]
+    set near1db {}
+    foreach row $rows {
+        if {[lindex $row 0] <= [dict get $lagRamp p1db_in_dbm]} {
+            set near1db $row
+        }
+    }
+    set out [expr {1e-3 * pow(10.0, [lindex $near1db 1] / 10.0)}]
+    set in [expr {1e-3 * pow(10.0, [lindex $near1db 0] / 10.0)}]
+    list [lsort -unique $steps] [lsort -unique $gains] [near [lindex $near1db 4] [expr {100.0 * ($out - $in) / (3.3 * 0.04)}] 1e-9] \
+        [near [lindex $near1db 4] [dict get $lagRamp pae_pct] 0.5]
+} -result {1 1 ok ok}
+
+test ramp-curve-no-supply {a supply that draws nothing is an error} -body {
+    fails {pameas::ramp_curve $lagRamp [list [list 3.3 [lrepeat [llength [dict get $lagRamp pin]] 0.0]]]} {*draw no power*}
 } -result ok
 
 test ramp-never-compresses {a linear ramp is an error, never a figure} -body {

@@ -21,6 +21,24 @@ proc test {name args} {
     }
 }
 
+# SHARED CHECKS
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "[format %.6g $value] is not within $tolerance of [format %.6g $expected]"
+}
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    if {![string match $pattern $message]} {
+        return "wrong error: $message"
+    }
+    return ok
+}
+
 set misses {}
 set missesFile [file join $testsDir misses]
 if {[file exists $missesFile]} {

@@ -206,3 +206,32 @@ proc pameas::running_mean {values width} {
     }
     return $result
 }
+
+# CURVES FOR PLOTS
+# Rows of {input dBm, output dBm, gain dB, phase deg, PAE %} from the ramp's
+# figures, thinned to one row per stepDb of drive.
+proc pameas::ramp_curve {figures supplies {stepDb 0.1}} {
+    set rows {}
+    set lastDb -1e9
+    set index 0
+    foreach pin [dict get $figures pin] pout [dict get $figures pout] phase [dict get $figures phase] {
+        if {$pin >= $lastDb + $stepDb} {
+            set drawn 0.0
+            foreach supply $supplies {
+                lassign $supply volts currents
+                set drawn [expr {$drawn + $volts * [lindex $currents $index]}]
+            }
+            if {$drawn <= 0} {
+                error "supplies draw no power at cycle $index"
+            }
+            set added [expr {1e-3 * (pow(10.0, $pout / 10.0) - pow(10.0, $pin / 10.0))}]
+            lappend rows [list $pin $pout [expr {$pout - $pin}] $phase [expr {100.0 * $added / $drawn}]]
+            set lastDb $pin
+        }
+        incr index
+    }
+    if {[llength $rows] < 2} {
+        error "ramp curve has fewer than two rows"
+    }
+    return $rows
+}
