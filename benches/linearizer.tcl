@@ -1,14 +1,10 @@
 lappend auto_path [file join [pwd] tcl]
 package require pameas
 
+source [file join [pwd] benches ramp_read.tcl]
+
 set root [pwd]
 set runDir $env(SIGNOFF_DIR)
-set frequency 836.5e6
-set holdTime 100e-9
-
-# The simulator leaves about 0.1 deg rms of cycle-to-cycle phase noise, so AM-PM
-# is read after a running mean over 0.1 dB of drive (21 cycles of the ramp).
-set smoothCycles 21
 
 # DECKS
 # The same ramp on the PA and on the PA without the linearizer, each its own deck.
@@ -62,14 +58,7 @@ foreach {name amplifier} $amplifiers {
 
 # AM-PM WITH AND WITHOUT
 foreach {name amplifier} $amplifiers {
-    set raw [pameas::read_raw [file join $runDir $name ramp.raw]]
-    set times [pameas::vector $raw time]
-    set perCycle [pameas::samples_per_cycle [pameas::time_step $times] $frequency]
-    set hold [expr {int(ceil($holdTime * $frequency))}]
-    set source [pameas::trimmed [pameas::cycles $times [pameas::vector $raw v(source)] $frequency] $hold]
-    set output [pameas::trimmed [pameas::cycles $times [pameas::vector $raw v(rfout)] $frequency] $hold]
-    set supplies [pameas::supply_means $raw {vdd vvdd vddpa vvddpa} $perCycle $hold]
-    set figures [pameas::ramp_figures $source $output $supplies 50.0 50.0 -20.0 $smoothCycles]
+    set figures [dict get [read_ramp [pameas::read_raw [file join $runDir $name ramp.raw]]] figures]
 
     set ampm($name) [dict get $figures ampm_deg]
     set phase [dict get $figures phase]

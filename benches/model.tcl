@@ -1,16 +1,12 @@
 lappend auto_path [file join [pwd] tcl]
 package require pameas
 
+source [file join [pwd] benches ramp_read.tcl]
+
 set root [pwd]
 set runDir $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
-set frequency 836.5e6
-set holdTime 100e-9
 set ohms 50.0
-
-# The ramp is measured as the ramp bench measures it.
-set smoothCycles 21
-set spanStart -20.0
 
 set backoffDb 3.0
 set settledCycles 20
@@ -82,14 +78,10 @@ proc run_model {name samples} {
 }
 
 # RAMP AND TABLES
-set raw [simulate ramp ramp_drive.spice ramp.raw]
-set times [pameas::vector $raw time]
-set perCycle [pameas::samples_per_cycle [pameas::time_step $times] $frequency]
-set hold [expr {int(ceil($holdTime * $frequency))}]
-set source [pameas::trimmed [pameas::cycles $times [pameas::vector $raw v(source)] $frequency] $hold]
-set output [pameas::trimmed [pameas::cycles $times [pameas::vector $raw v(rfout)] $frequency] $hold]
-set supplies [pameas::supply_means $raw {vdd vvdd vddpa vvddpa} $perCycle $hold]
-set figures [pameas::ramp_figures $source $output $supplies $ohms $ohms $spanStart $smoothCycles]
+set ramp [read_ramp [simulate ramp ramp_drive.spice ramp.raw]]
+set source [dict get $ramp source]
+set output [dict get $ramp output]
+set figures [dict get $ramp figures]
 set p1dbIn [dict get $figures p1db_in_dbm]
 set p1dbOut [dict get $figures p1db_dbm]
 

@@ -1,13 +1,7 @@
 lappend auto_path [file join [pwd] tcl]
 package require pameas
 
-set frequency 836.5e6
-set holdTime 100e-9
-
-# The simulator leaves about 0.1 deg rms of cycle-to-cycle phase noise, so AM-PM
-# is read after a running mean over 0.1 dB of drive (21 cycles of the ramp).
-set smoothCycles 21
-set spanStart -20.0
+source [file join [pwd] benches ramp_read.tcl]
 
 # DEVICES AS DRAIN SOURCE GATE
 set devices {
@@ -20,9 +14,8 @@ set devices {
 }
 
 set raw [pameas::read_raw [file join $env(SIGNOFF_DIR) ramp.raw]]
-set times [pameas::vector $raw time]
-set step [pameas::time_step $times]
-set perCycle [pameas::samples_per_cycle $step $frequency]
+set ramp [read_ramp $raw]
+dict with ramp {}
 set zero [lrepeat [llength $times] 0.0]
 
 proc node {name} {
@@ -33,14 +26,9 @@ proc node {name} {
     return [pameas::vector $raw v($name)]
 }
 
-# RF AND SUPPLIES PER CYCLE
-set hold [expr {int(ceil($holdTime * $frequency))}]
-set source [pameas::trimmed [pameas::cycles $times [node source] $frequency] $hold]
-set output [pameas::trimmed [pameas::cycles $times [node rfout] $frequency] $hold]
+# DRIVER OUTPUT PER CYCLE
 set driver [pameas::trimmed [pameas::cycles $times [node x1.dd] $frequency] $hold]
-set supplies [pameas::supply_means $raw {vdd vvdd vddpa vvddpa} $perCycle $hold]
 
-set figures [pameas::ramp_figures $source $output $supplies 50.0 50.0 $spanStart $smoothCycles]
 set first [dict get $figures first]
 set last [dict get $figures last]
 foreach name {p1db_dbm p1db_in_dbm gain_small_db ampm_deg pae_pct} {

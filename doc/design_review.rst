@@ -189,15 +189,19 @@ figures quoted in the fixes are listed with their runs in the design notes.
        5 ps step that the step check asked for (design notes), and the
        linearizer's two ramps run side by side in the same time. The ramps
        ran about 22 minutes in CI, past the 20 minutes aimed at for a
-       single run.
+       single run. The model bench repeats a ramp at every corner on 10 ps
+       trapezoidal steps, checked against 5 ps on its own figures, in about
+       6 minutes a corner.
    * - F5. imd3_est_dbc was -30.4 dBc at tt against -30 dBc.
      - risk
      - The main stage's class-AB point was searched over its mirror ratio
        (16 to 24 fingers, see the design notes). Fewer fingers expand the
        gain before the knee and make the estimate worse, so 24 stay. The
        estimate reaches -30.9 dBc at tt, short of the -33 dBc aimed at.
-     - imd3_est_dbc at every corner from the ramp, then the imd3 row on the
-       model, whose fault must be chosen against this margin.
+     - imd3_est_dbc at every corner from the ramp. The imd3 row on the
+       model at tt, and its planted fault, a main mirror of 16 fingers in the
+       schematic and the layout alike, which reads -28.9 dBc on the model
+       bench at tt (design notes).
    * - F6. The stack's swing division drifts with process, and P1dB is set
        by the knee of the first device to reach it.
      - serious

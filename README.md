@@ -13,7 +13,7 @@ RFIN --[match_in]--+--[driver 2-stack]--[match_inter]--[main 4-stack]--[match_ou
                                           ^ IREF      ^ PD
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/`. The driver, linearizer and bias are drawn in Magic from the kit's device generators (`layout/`), and every bench simulates them from their extracted layouts. The main stage, the matches and the linearizer inductor stay schematic. The complex-envelope model and the datasheet are not built yet (see `signoff/pending`).
+Every block is a hand-written SPICE subcircuit in `cells/`. The driver, linearizer and bias are drawn in Magic from the kit's device generators (`layout/`), and every bench simulates them from their extracted layouts. The main stage, the matches and the linearizer inductor stay schematic. A real-number SystemVerilog complex-envelope model (`model/`) takes its AM-AM and AM-PM tables from a ramp on the transistors at each corner, and carries the two-tone IMD3. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
@@ -69,16 +69,16 @@ The extracted figures in this table are those of the CI run. The ramp also print
 
 ## Running it
 
-The project needs ngspice, Magic, Tcl 8.6 with tcltest, make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. On a fresh machine with those tools:
+The project needs ngspice, Magic, Icarus Verilog (`iverilog -g2012`), Tcl 8.6 with tcltest, make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. On a fresh machine with those tools:
 
 ```
-make test                       # the measurement package's tests
+make test                       # the measurement package's and the model's tests
 make layout                     # GDS and merged extractions of the drawn core, under build/
 signoff run signoff/pa.toml     # every bench at every corner, held to the specification
 signoff run signoff/core.toml   # DRC, LVS and extraction of the drawn core, and the PA around it
 ```
 
-`bash .ci/run` does all four, as CI does, after installing the distribution packages it uses (tcl, make), and then prints the open items. `make ramp` runs the compression ramp at the typical corner alone, `make crossings` runs the benches at the corner crossings that CI leaves out (about 25 minutes on 8 cores), and `make plots` renders the pictures of the drawn cells in `doc/plots/` with KLayout (`$PYTHON_EXE` must have the klayout module).
+`bash .ci/run` does all four, as CI does, after installing the distribution packages it uses (tcl, make, iverilog), and then prints the open items. `make ramp` runs the compression ramp at the typical corner alone, and `make crossings` runs the benches at the corner crossings that CI leaves out (about 25 minutes on 8 cores). `make plots` makes the datasheet's pictures in `doc/plots/`: the drawn cells with KLayout (`$PYTHON_EXE` must have the klayout module), and the curves with gnuplot (Debian's gnuplot-nox) from a `signoff sim` of the ramp and sparam benches at every corner, about 15 minutes on 8 cores.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
 
@@ -88,9 +88,10 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 |---|---|
 | `cells/` | one subcircuit a block, and the top levels `pa` and `pa_nolin` |
 | `layout/` | one Magic Tcl script a drawn cell, the merged extraction and the picture script |
-| `benches/` | ngspice decks (sparam, bias, ramp, quiescent, function) and their Tcl post scripts, and the linearizer comparison, a Tcl command that runs two ramps side by side |
-| `tcl/pameas/` | the measurement package: raw-file reader, per-cycle fundamental, P1dB, AM-PM, PAE, worst pick, gate mean shift, wake-up time, two-tone IMD3 from AM-AM and AM-PM tables |
-| `tests/` | tcltest cases for the measurement, planted faults in `tests/faults/` |
+| `benches/` | ngspice decks (sparam, bias, ramp, quiescent, function) and their Tcl post scripts, the linearizer comparison, a Tcl command that runs two ramps side by side, and the model bench, a Tcl command that runs a ramp, a constant drive and the model |
+| `model/` | the complex-envelope model, the runner that the model bench drives, and its self-checking testbench |
+| `tcl/pameas/` | the measurement package: raw-file reader, per-cycle fundamental, P1dB, AM-PM, PAE, worst pick, gate mean shift, wake-up time, two-tone IMD3 from AM-AM and AM-PM tables, settled gain and phase, phase wrap, tone extraction and the model's table and sample files |
+| `tests/` | tcltest cases for the measurement and the model, the model's known, truncated and garbled tables in `tests/cases/model/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (pa, of kind models, and core, of kind analog), the locked limits and the pending list |
 | `corners/` | the configuration of the corner crossings that `make crossings` runs |
-| `doc/` | the design review, the design notes, and `plots/`, the pictures of the drawn cells made by `make plots` |
+| `doc/` | the datasheet, the design review, the design notes, and `plots/`, the datasheet's pictures made by `make plots` |
