@@ -4,7 +4,7 @@ LAYOUT_CELLS := pa_driver pa_linearizer pa_bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: test ramp layout plots curves crossings signoff clean
+.PHONY: test ramp layout plots curves results crossings signoff clean
 
 test:
 	tclsh tests/run.tcl
@@ -27,23 +27,39 @@ build/merged/%.spice: build/gds/%.gds layout/extract.tcl
 
 # DATASHEET PLOTS
 # Committed for the datasheet. KLayout renders the drawn cells from the built GDS,
-# and gnuplot draws the curves that one signoff sim of the ramp and of sparam
-# leaves at every corner.
+# and gnuplot draws the curves that the ramp and sparam benches leave in their run
+# folders at every corner. By default a signoff sim of both makes them; RUN names
+# the spec folder of a whole signoff run instead, and SOURCE says which run it was.
 plots: $(LAYOUT_CELLS:%=doc/plots/%.png) curves
-
-CURVE_RUNS := build/signoff/pa.sim
-REVISION = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
-
-curves: layout
-	mkdir -p build/plots doc/plots
-	signoff sim $(CONFIG) ramp --samples 0 > build/plots/ramp.txt 2>&1
-	signoff sim $(CONFIG) sparam --samples 0 > build/plots/sparam.txt 2>&1
-	gnuplot -e "ramps='$(CURVE_RUNS).ramp/spec/ramp'; sweeps='$(CURVE_RUNS).sparam/spec/sparam'; output='doc/plots'; \
-	    source='signoff sim $(CONFIG) ramp and sparam at $(REVISION), extracted driver, linearizer and bias'" doc/datasheet.gp
 
 doc/plots/%.png: build/gds/%.gds layout/png.py
 	mkdir -p doc/plots
 	$(PYTHON_EXE) layout/png.py $< $@
+
+RUN :=
+SOURCE = signoff sim $(CONFIG) ramp and sparam at $(shell git describe --always --dirty)
+
+curves: layout
+	mkdir -p build/plots doc/plots
+ifeq ($(RUN),)
+	signoff sim $(CONFIG) ramp --samples 0 > build/plots/ramp.txt 2>&1
+	signoff sim $(CONFIG) sparam --samples 0 > build/plots/sparam.txt 2>&1
+	gnuplot -e "ramps='build/signoff/pa.sim.ramp/spec/ramp'; sweeps='build/signoff/pa.sim.sparam/spec/sparam'; \
+	    output='doc/plots'; source='$(SOURCE), extracted driver, linearizer and bias'" doc/datasheet.gp
+else
+	gnuplot -e "ramps='$(RUN)/ramp'; sweeps='$(RUN)/sparam'; \
+	    output='doc/plots'; source='$(SOURCE), extracted driver, linearizer and bias'" doc/datasheet.gp
+endif
+
+# DATASHEET RESULTS
+# The results table from the values that a whole signoff run of pa and core left
+# under RESULTS_RUN; RESULTS_NAME names that run in the table.
+RESULTS_RUN := build/signoff
+RESULTS_NAME = signoff run at $(shell git describe --always --dirty)
+
+results:
+	tclsh doc/results.tcl $(RESULTS_RUN) "$(RESULTS_NAME)" > build/results.rst
+	mv build/results.rst doc/results.rst
 
 # CROSSINGS
 # The corners that CI does not run, each bench at all six at once. The design

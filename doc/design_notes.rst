@@ -53,7 +53,7 @@ rose above 20 at tt.
 Output negative resistance at ss_hot
 ------------------------------------
 
-At ss_hot, K and B1 went negative between 2.1 and 4.5 GHz, with |S22| up to 1.03.
+At ss_hot, K and B1 went negative between 2.1 and 4.5 GHz, with the magnitude of S22 up to 1.03.
 The main stack's output conductance turns negative there. Gate resistors in
 series with XM2 to XM4 made it worse.
 
@@ -568,13 +568,16 @@ constant drive at -12.77 dBm gives 20.883 dB and -106.653 deg, and the model
 20.888 dB and -106.611 deg. The errors are 0.005 dB and 0.041 deg against the
 0.5 dB and 1.5 deg allowed. The constant-drive run moved 0.001 dB and 0.009
 deg over its last 100 ns. The two tones give -30.96 dBc, 0.96 dB inside the
-imd3 row.
+imd3 row. The whole CI run of commit 51adf75 gives the same figures at tt, and
+at the other corners gain errors of at most 0.016 dB and phase errors of at
+most 0.057 deg (ss_cold). Its constant-drive runs moved at most 0.003 dB and
+0.019 deg over their last 100 ns.
 
 Time step of the model bench
 ----------------------------
 
 The ramp bench's Gear steps of 5 ps cost 11 to 13 minutes of one core at tt on
-a quiet machine and about 20 minutes in the whole CI run. The model bench
+a quiet machine, and 10 to 22 minutes in whole CI runs, depending on the load. The model bench
 repeats that ramp at every corner, which would have added about 90 minutes of
 CPU to CI. Trapezoidal steps of 10 ps run four times faster, so we tried them
 on the ramp bench first (``signoff sim signoff/pa.toml ramp --corner tt``, one
@@ -679,7 +682,34 @@ procedures. Currents are the design's 12 mA scaled by the finger ratio.
      - -28.88 dBc
 
 Both fail the row, 16 fingers by 1.1 dB, which is well clear of the run-to-run
-spread, so ``tests/faults/low_main_current.patch`` plants 16. The lower
+spread, so ``tests/faults/low_main_current.patch`` plants 16. In the whole CI
+run of commit 51adf75 the fault reads -28.84 dBc and fails imd3, as it
+should. The lower
 current raises output P1dB, so the ramp rows would not catch this slip. The
 model's agreement holds with it in place (0.001 dB and 0.051 deg), which shows
 that the row fails on the circuit's IMD3, not on a model error.
+
+Gain peak below the carrier
+---------------------------
+
+The datasheet's S21 curves (sparam bench of the whole CI run of commit
+51adf75) show the small-signal gain peaking near 560 MHz, 34.4 dB at tt and
+39.0 dB at ff_cold, against 27.2 and 32.2 dB at 836.5 MHz. The carrier sits on
+the upper skirt, with about 0.03 dB/MHz of slope. Every row holds, K stays
+above 98 and B1 positive over the whole sweep, and the gain_ceiling row keeps
+the in-band gain under 35 dB. We did not trace which resonance sets the peak,
+and we did not retune the matches, because every row would have to be run
+again at every corner. It is listed under the datasheet's limits of use.
+
+Power-down current
+------------------
+
+The function bench prints the mean supply currents from 200 to 290 ns, late in
+its power-down. The whole CI run of commit 51adf75 reads 382 to 500 uA from VDD
+and 242 to 939 uA from VDDPA over the corners, against the plan's 150 uA
+budget. The power-down starts at a power-up 300 ns earlier, and the VDDPA
+current is largest at ss_hot, where the nodes charge slowest, so most of it is
+charge still flowing into the bias and stack nodes. A scratch run with PD held
+for 2.3 us (``signoff sim signoff/pa.toml function --corner tt`` with the
+release moved) passed signoff's 30-minute limit without finishing, so the
+settled current was not measured. It is left open in the datasheet.

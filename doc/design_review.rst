@@ -184,14 +184,15 @@ figures quoted in the fixes are listed with their runs in the design notes.
        one-thread ngspice processes side by side in one command bench. The
        drawn cells are extracted with parallel devices merged, capacitance
        only. The ramp spans -21 to -4 dBm.
-     - The whole clean-clone CI run took 26 minutes on 8 cores and 135
-       minutes of CPU. An extracted ramp takes 18 to 23 minutes of CPU on the
-       5 ps step that the step check asked for (design notes), and the
-       linearizer's two ramps run side by side in the same time. The ramps
-       ran about 22 minutes in CI, past the 20 minutes aimed at for a
-       single run. The model bench repeats a ramp at every corner on 10 ps
-       trapezoidal steps, checked against 5 ps on its own figures, in about
-       6 minutes a corner.
+     - The model bench repeats a ramp at every corner, on 10 ps
+       trapezoidal steps checked against 5 ps on its own figures (design
+       notes). The whole clean-clone CI run of commit 51adf75, with the
+       model bench, took 28 minutes on 8 cores and 116 minutes of CPU. Its
+       longest single runs were the ramps on the 5 ps Gear step that the
+       step check asked for, 10 to 13 minutes each, with the linearizer
+       comparison at 11.5 minutes and each model bench at 5.5 to 7 minutes.
+       An earlier whole run (commit 0c12d14, before the model) took 26
+       minutes, with ramps of about 22 minutes on a more loaded machine.
    * - F5. imd3_est_dbc was -30.4 dBc at tt against -30 dBc.
      - risk
      - The main stage's class-AB point was searched over its mirror ratio

@@ -1,0 +1,396 @@
+digstack power amplifier
+========================
+
+digstack is the transmit power amplifier of a sub-GHz cellular transceiver, in
+SKY130 at 836.5 MHz. A two-stack nfet_01v8 driver on the 1.8 V supply feeds a
+four-stack nfet_01v8 main stage on the 3.3 V supply. A PMOS linearizer at the
+driver gate pre-distorts the phase for both stages. A replica current-mirror
+bias, fed from a 50 uA reference, sets both common-source devices, and
+res_high_po ladders set the stack gates. The driver, linearizer and bias are
+drawn. The main stage is a schematic, and the interstage and output matches and
+the linearizer inductor are lumped parts with a Q of 15 that the application
+provides.
+
+Results
+-------
+
+Every simulated figure in this datasheet comes from one whole CI run,
+``bash .ci/run`` in a clean clone of commit 51adf75, unless it names another
+run. That run ran ``signoff run`` on ``signoff/pa.toml`` and
+``signoff/core.toml`` at the four corners, and both ended in SIGNOFF PASS. The
+source column says what was simulated:
+
+- *extracted core*: the driver, linearizer and bias from their extracted
+  layouts (capacitance only, parallel devices merged), the main stage, matches
+  and linearizer inductor from their schematics;
+- *model*: the complex-envelope model in Icarus, with tables made at that
+  corner from the extracted core.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - VDDPA
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 3.3 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 3.0 V
+     - 85 C
+     - high
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - 3.0 V
+     - -40 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - 3.6 V
+     - -40 C
+     - low
+
+.. include:: results.rst
+
+Every row is met. The stretch row s11 is met at -10.01 dB, and the stretch row
+ampm_halved is missed (0.40): the PA without the linearizer reads 0.36 deg of
+AM-PM against 0.90 deg with it. The rows marked with samples give the worst of
+their fixed-seed mismatch samples at tt. The specification holds PAE,
+quiescent power and IMD3 at tt only.
+
+P1dB, AM-PM and PAE come from one transient whose input rises 0.4 dB every
+100 ns from -21 to -6 dBm available. AM-PM is the peak-to-peak output phase from
+-20 dBm input up to input P1dB. IMD3 is taken on the model with two tones 4 MHz
+apart, each 6 dB below the output P1dB. The model is memoryless, so the figure
+leaves out any asymmetry that the bias network's memory would add.
+
+The benches print more than the rows hold. From the same run:
+
+.. list-table:: Further figures
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Source
+   * - Input P1dB
+     - -9.78 dBm
+     - -10.50 dBm
+     - -11.13 dBm
+     - -15.50 dBm
+     - extracted core
+   * - PAE at P1dB
+     - 35.5 %
+     - 30.1 %
+     - 36.9 %
+     - 23.9 %
+     - extracted core
+   * - Least Vds of a stacked device at P1dB
+     - 0.16 V
+     - 0.19 V
+     - 0.13 V
+     - 0.24 V
+     - extracted core
+   * - Peak Vsg of MP over the ramp
+     - 1.29 V
+     - 1.22 V
+     - 1.41 V
+     - 1.37 V
+     - extracted core
+   * - imd3_dbc, two tones on the model
+     - -30.96 dBc
+     - -30.63 dBc
+     - -30.78 dBc
+     - -28.61 dBc
+     - model
+   * - imd3_est_dbc, from the ramp bench's own tables
+     - -30.81 dBc
+     - -30.62 dBc
+     - -30.94 dBc
+     - -28.55 dBc
+     - extracted core
+   * - Gain error of the model
+     - 0.005 dB
+     - 0.001 dB
+     - 0.016 dB
+     - 0.002 dB
+     - model against the extracted core
+   * - Phase error of the model
+     - 0.04 deg
+     - 0.01 deg
+     - 0.06 deg
+     - 0.05 deg
+     - model against the extracted core
+
+IMD3 at ff_cold, -28.6 dBc, is worse than at tt, where the specification holds
+it. The two IMD3 figures differ only in the ramp they come from: the model
+bench runs its own ramp on 10 ps trapezoidal steps, the ramp bench on 5 ps
+Gear steps.
+
+Typical curves
+--------------
+
+.. image:: plots/gain.png
+.. image:: plots/ampm.png
+.. image:: plots/pae.png
+.. image:: plots/sparam.png
+
+The small-signal gain peaks well below the carrier, near 560 MHz (34.4 dB at tt
+and 39.0 dB at ff_cold), and falls about 0.03 dB/MHz through 836.5 MHz, so the
+band from 824 to 849 MHz sees about 0.7 dB of gain slope. K stays above 1 and
+B1 positive from 50 MHz to 6 GHz at every corner, so the peak is not an
+instability, but the filtering ahead of the PA must take care of signals near
+560 MHz.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - RFIN
+     - input
+     - 50 ohm
+     - RF input, 836.5 MHz
+   * - RFOUT
+     - output
+     - 50 ohm
+     - RF output
+   * - VDDPA
+     - supply
+     - 3.0 to 3.6 V
+     - main stage through the output feed inductor, main-stage gate ladder
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - driver through the interstage feed inductor, bias, linearizer
+   * - VSS
+     - ground
+     -
+     - common ground and substrate
+   * - IREF
+     - input
+     - 50 uA into the pin
+     - bias reference current
+   * - PD
+     - input
+     - 1.8 V CMOS
+     - power-down when high
+
+Supplies, bias and power-down
+-----------------------------
+
+IREF flows into a diode-connected nfet that keeps conducting in power-down, so
+the source that feeds it always has a path. PMOS mirrors copy it into one
+diode-connected replica per stage, and each replica sets its common-source gate
+through an isolation resistor. The ratios give 12 mA in each stage at tt. The
+stack gates hang on res_high_po ladders whose bottoms are diode-connected nfets
+at the stack's current density, so each tap follows Vgs over corners. VLIN, the
+linearizer's bias, comes from a diode-connected pfet replica of MP on its own
+copy of IREF.
+
+PD high pulls both common-source gates to VSS and opens the mirror legs. The
+ladders stay on to hold the off-state division of the stacks. The function
+bench powers up with PD high, releases PD at 300 ns and holds the gain row 1 us
+after that, with a -15 dBm carrier throughout.
+
+.. list-table:: Bias and power-down
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Bench
+   * - Quiescent power, both supplies and IREF
+     - 64.8 mW
+     -
+     -
+     -
+     - quiescent
+   * - Main stage current
+     - 12.0 mA
+     -
+     -
+     -
+     - quiescent
+   * - Driver current
+     - 12.4 mA
+     -
+     -
+     -
+     - quiescent
+   * - VLIN
+     - 0.677 V
+     -
+     -
+     -
+     - quiescent
+   * - Slowest bias node time constant
+     - 33.5 ns
+     - 42.3 ns
+     - 36.4 ns
+     - 25.5 ns
+     - bias
+   * - Slowest bias node settled after PD falls
+     - 260 ns
+     - 316 ns
+     - 302 ns
+     - 200 ns
+     - function
+   * - Gain with PD high
+     - -60.3 dB
+     - -73.7 dB
+     - -74.4 dB
+     - -73.2 dB
+     - function
+   * - VDD current, 200 to 290 ns into power-down
+     - 437 uA
+     - 399 uA
+     - 382 uA
+     - 500 uA
+     - function
+   * - VDDPA current, 200 to 290 ns into power-down
+     - 242 uA
+     - 939 uA
+     - 737 uA
+     - 388 uA
+     - function
+
+CI runs the quiescent bench at tt only, because the specification holds
+quiescent power there. The stage currents at the other corners are in the
+design notes (bias mirror error).
+
+The power-down currents are not the settled power-down current. The function
+bench's power-down lasts only 300 ns from a power-up, and charge is still
+flowing into the bias and stack nodes at its end, which is why the VDDPA
+current is largest at ss_hot. A run that held PD high for 2.3 us did not finish
+within signoff's 30 minutes (a single ``signoff sim`` at tt), so the settled
+power-down current is not characterised. The plan budgets 150 uA.
+
+Application circuit
+-------------------
+
+The lumped parts below are outside the drawn core and the main stage. Each
+inductor is L in parallel with 15 w0 L, in series with 0.5 ohm of winding
+resistance, so that its loss does not carry the DC current. Each lumped
+capacitor is C in series with 1 / (15 w0 C). The input match uses the kit's
+resistor and MIM capacitors with a lumped inductor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+     - Q at 836.5 MHz
+     - Place
+   * - Input series resistor
+     - 26 ohm (four res_high_po, 5.73 by 0.6 um; an operating point with
+       the kit's tt models)
+     - kit part
+     - RFIN to the input DC block
+   * - Input DC block
+     - about 5 pF (cap_mim_m3_1, 50 by 50 um)
+     - kit part
+     - in series, resonates with the input inductor
+   * - Input inductor
+     - 18.5 nH
+     - 15
+     - in series to the driver gate
+   * - Interstage feed
+     - 14.5 nH
+     - 15
+     - VDD to the driver drain, cancels its output capacitance
+   * - Interstage series inductor
+     - 9.5 nH
+     - 15
+     - driver drain to the interstage DC block
+   * - Interstage DC block
+     - 5.0 pF
+     - 15
+     - in series to the main-stage gate
+   * - Output feed
+     - 15.0 nH
+     - 15
+     - VDDPA to the top drain, resonates the stack's output capacitance
+   * - Output DC block
+     - 8.5 pF
+     - 15
+     - top drain to RFOUT
+   * - Linearizer inductor LP
+     - 13.5 nH
+     - 15
+     - LIN to VDD, steepens MP's capacitance change
+
+Complex-envelope model
+----------------------
+
+``model/pa_envelope.sv`` is a real-number SystemVerilog model with ports
+``in_i``, ``in_q`` (the source's open-circuit envelope behind 50 ohm, volts),
+``out_i``, ``out_q`` (the load envelope, volts) and ``beyond`` (the drive lies
+above the table). It reads its table at start-up from ``+table=FILE``: a line
+``rows N`` and N rows of input amplitude, output amplitude and phase in degrees,
+in rising input amplitude. A short or malformed table stops the simulation.
+``model/pa_envelope_run.sv`` drives it from a file of samples, as the model
+bench does, and ``model/pa_envelope_tb.sv`` is its self-checking testbench.
+Icarus 13 builds both with ``iverilog -g2012``.
+
+The model bench writes one table a corner, ``model.table`` in its run folder,
+from its own ramp on the extracted core, 286 rows from -21 to -6 dBm of drive.
+It is a quasi-static model: it has no memory, no frequency response and no
+harmonics, and it holds only over the span of the ramp. Against a
+constant-drive transient 3 dB below input P1dB it agrees within 0.016 dB and
+0.06 deg at every corner (results above).
+
+Limits of use
+-------------
+
+- Output P1dB falls below 14 dBm at three crossings that CI does not run: ff at
+  85 C with both supplies high (13.3 dBm) or low (11.6 dBm), and ss at 85 C
+  with low supplies and low resistors and capacitors (13.8 dBm). At 85 C with
+  ff transistors the main device's current clips before the stack reaches its
+  knee. These stand in ``signoff/pending`` with their three attempts.
+- The linearizer does not halve AM-PM. The PA without it reads less AM-PM than
+  the PA with it, so VLIN sits on the over-correcting side.
+- IMD3 is -28.6 dBc at ff_cold, outside the -30 dBc that the specification
+  holds at tt.
+- The settled power-down current is not characterised (see above).
+- The small-signal gain peaks near 560 MHz, 7 dB above its in-band value (see
+  the typical curves).
+- Each stacked device is designed for a peak Vds under 2.0 V at P1dB. Drive
+  beyond P1dB, and drive past the ramp's -6 dBm end, was not characterised.
+- The matches assume a 50 ohm source and load. No load mismatch, ESD or
+  package was simulated.
+
+Drawn core
+----------
+
+.. image:: plots/pa_driver.png
+.. image:: plots/pa_linearizer.png
+.. image:: plots/pa_bias.png
+
+The pictures are KLayout renderings of the GDS that ``make layout`` draws, made
+by ``make plots``. The drawn cells take 11183 um2 (driver), 22555 um2
+(linearizer) and 8965 um2 (bias). DRC is clean in KLayout and Magic and LVS
+matches all three (signoff/core.toml in the same CI run).
+
+The results table is written by ``make results`` (``doc/results.tcl``) from the
+values of a whole signoff run, and the curves by ``make plots``
+(``doc/datasheet.gp``). Both were made from the CI run named above.

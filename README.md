@@ -17,33 +17,37 @@ Every block is a hand-written SPICE subcircuit in `cells/`. The driver, lineariz
 
 ## Results
 
-The figures below come from one whole `bash .ci/run` in a clean clone of commit 0c12d14, which ran `signoff run` on signoff/pa.toml and signoff/core.toml. Every pa row simulates the driver, linearizer and bias from their merged extractions (capacitance only) and the main stage, matches and linearizer inductor from their schematics. The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
+The figures below come from one whole `bash .ci/run` in a clean clone of commit 51adf75, which ran `signoff run` on signoff/pa.toml and signoff/core.toml. Every pa row simulates the driver, linearizer and bias from their merged extractions (capacitance only) and the main stage, matches and linearizer inductor from their schematics. The model rows run the complex-envelope model in Icarus on tables made at that corner from the same netlists. The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold. `doc/datasheet.rst` gives every corner of the same run.
 
 | Row | Limit | tt | Worst corner | State |
 |---|---|---|---|---|
-| gain (S21 at 836.5 MHz) | at least 18 dB | 27.2 dB | 26.2 dB (ss_hot) | met |
-| gain_mismatch (16 samples, tt) | at least 18 dB | 26.1 dB (least sample) | | met |
-| p1db | at least 14 dBm | 16.38 dBm | 14.68 dBm (ss_hot) | met |
+| gain (S21 at 836.5 MHz) | at least 18 dB | 27.24 dB | 26.23 dB (ss_hot) | met |
+| gain_mismatch (16 samples, tt) | at least 18 dB | 26.11 dB (least sample) | | met |
+| p1db | at least 14 dBm | 16.40 dBm | 14.69 dBm (ss_hot) | met |
 | vds_peak | at most 2.0 V | 1.42 V | 1.53 V (ss_cold) | met |
 | junction (largest forward voltage) | at most 0.1 V | -0.16 V | -0.13 V (ss_cold) | met |
-| ampm (-20 dBm to P1dB) | at most 6 deg | 0.92 deg | 1.03 deg (ss_hot) | met |
+| ampm (-20 dBm to P1dB) | at most 6 deg | 0.90 deg | 1.02 deg (ss_hot) | met |
 | stability_k (50 MHz to 6 GHz) | above 1 | 139 | 99 (ff_cold) | met |
 | stability_b1 | above 0 | 0.0098 | 0.0098 (ss_cold) | met |
-| function (gain 1 us after PD falls) | at least 18 dB | 27.0 dB | 26.1 dB (ss_hot) | met |
-| pae at P1dB | at least 30 % | 35.4 % | | met |
+| function (gain 1 us after PD falls) | at least 18 dB | 27.04 dB | 26.05 dB (ss_hot) | met |
+| model_gain (model against a constant drive 3 dB below input P1dB) | at most 0.5 dB | 0.005 dB | 0.016 dB (ss_cold) | met |
+| model_phase | at most 1.5 deg | 0.04 deg | 0.06 deg (ss_cold) | met |
+| pae at P1dB | at least 30 % | 35.5 % | | met |
 | quiescent_power | at most 100 mW | 64.8 mW | | met |
-| imd3, model_gain, model_phase | | | | model not built, pending |
+| imd3 (two tones on the model) | at most -30 dBc | -30.96 dBc | | met |
 | s11 (stretch) | at most -10 dB | -10.01 dB | | met, printed |
-| ampm_halved (stretch) | at least 2 | 0.37 | | missed, printed |
-| gain_ceiling (own row) | at most 35 dB | 27.2 dB | 32.2 dB (ff_cold) | met |
+| ampm_halved (stretch) | at least 2 | 0.40 | | missed, printed |
+| gain_ceiling (own row) | at most 35 dB | 27.24 dB | 32.18 dB (ff_cold) | met |
 | bias_tau (own row) | at most 50 ns | 33.5 ns | 42.3 ns (ss_hot) | met |
-| gate_shift (own row) | at most 10 mV | 0.27 mV | 0.27 mV (tt) | met |
+| gate_shift (own row) | at most 10 mV | 0.26 mV | 0.26 mV (tt) | met |
 | quiescent_mismatch (own row, 8 samples, tt) | at most 100 mW | 72.8 mW (largest sample) | | met |
-| core: function, drawn core extracted | at least 18 dB | 27.0 dB | 26.1 dB (ss_hot) | met |
+| core: function, drawn core extracted | at least 18 dB | 27.04 dB | 26.05 dB (ss_hot) | met |
 
-signoff/core.toml also passes DRC (KLayout and Magic), LVS and extraction of the three drawn cells, and its planted layout fault (a main-mirror finger left out) fails LVS as it should. The verdicts were SIGNOFF PASS for core and SIGNOFF OPEN for pa. The CI run took 26 minutes on 8 cores, with 135 minutes of CPU.
+signoff/core.toml also passes DRC (KLayout and Magic), LVS and extraction of the three drawn cells, and its planted layout fault (a main-mirror finger left out) fails LVS as it should. In signoff/pa.toml the missing gate-damping resistor fails gain_ceiling (42.96 dB at ff_cold), and a main mirror of 16 fingers fails imd3 (-28.84 dBc). Both configurations ended in SIGNOFF PASS. The CI run took 28 minutes on 8 cores, with 116 minutes of CPU, and `make test` reported 75 passed, 0 failed.
 
-The drawn core against its schematic at tt, both from single `signoff sim signoff/pa.toml BENCH --corner tt` runs of the same design (the schematic run with the layout keys taken out):
+The model bench's two-tone IMD3 and the ramp bench's estimate from its own tables agree: -30.96 and -30.81 dBc at tt, -30.63 and -30.62 at ss_hot, -30.78 and -30.94 at ss_cold, -28.61 and -28.55 at ff_cold. The benches also print figures that no row holds. At tt: input P1dB -9.78 dBm, each stacked device's minimum Vds at P1dB (0.19, 0.20, 0.16 and 0.17 V), and peak MP Vsg 1.29 V. The quiescent bench prints each stage's current (12.0 mA main, 12.4 mA driver at tt) and VLIN, and the function bench the wake-up of each bias node after a real power-down (316 ns at worst, MP's gate at ss_hot). The corner crossings outside CI are in doc/design_notes.rst, and three of them miss P1dB (see `signoff/pending`).
+
+The drawn core against its schematic at tt, from single `signoff sim signoff/pa.toml BENCH --corner tt` runs of the design as it stood at commit 0c12d14 (the schematic run with the layout keys taken out, the extracted figures from that commit's CI run). The circuits and layout have not changed since.
 
 | Figure | Schematic | Extracted core |
 |---|---|---|
@@ -52,8 +56,6 @@ The drawn core against its schematic at tt, both from single `signoff sim signof
 | ramp gain_small_db | 28.0 dB | 27.2 dB |
 | ramp pae_pct | 35.3 % | 35.4 % |
 | ramp imd3_est_dbc | -31.0 dBc | -30.9 dBc |
-
-The extracted figures in this table are those of the CI run. The ramp also prints figures that no row holds. At tt: input P1dB -9.8 dBm, each stacked device's minimum Vds at P1dB (0.19, 0.20, 0.16 and 0.17 V), peak MP Vsg 1.29 V, and imd3_est_dbc -30.9 dBc (-30.7 at ss_hot, -30.9 at ss_cold, -28.5 at ff_cold). That last figure is an estimate from the ramp's own AM-AM and AM-PM tables, not a two-tone run. The quiescent bench prints each stage's current (12.0 mA main, 12.4 mA driver at tt) and VLIN, and the function bench the wake-up of each bias node after a real power-down (260 ns at worst, MP's gate). The corner crossings outside CI are in doc/design_notes.rst, and three of them miss P1dB (see `signoff/pending`).
 
 ## Ports
 
