@@ -278,12 +278,15 @@ CI runs the quiescent bench at tt only, because the specification holds
 quiescent power there. The stage currents at the other corners are in the
 design notes (bias mirror error).
 
-The power-down currents are not the settled power-down current. The function
-bench's power-down lasts only 300 ns from a power-up, and charge is still
-flowing into the bias and stack nodes at its end, which is why the VDDPA
-current is largest at ss_hot. A run that held PD high for 2.3 us did not finish
-within signoff's 30 minutes (a single ``signoff sim`` at tt), so the settled
-power-down current is not characterised. The plan budgets 150 uA.
+The power-down currents above are near their settled values. A scratch run
+with PD held high for 2 us and no input (the quiescent bench changed to start
+in power-down, one ``signoff sim`` a corner) reads steady currents from 200 ns
+on: 426, 379, 374 and 496 uA from VDD and 184, 965, 729 and 858 uA from VDDPA
+at tt, ss_hot, ss_cold and ff_cold. That is 1.4 mW at tt and 3.5 mW at ss_hot,
+far above the plan's 150 uA. Most of the VDDPA current flows into the main
+stack, whose upper devices keep their ladder-tap gates in power-down. Where it
+leaves the stack was not found (see the design notes), so these figures are
+printed here as simulated, not as a characterised power-down current.
 
 Application circuit
 -------------------
@@ -371,7 +374,9 @@ Limits of use
   the PA with it, so VLIN sits on the over-correcting side.
 - IMD3 is -28.6 dBc at ff_cold, outside the -30 dBc that the specification
   holds at tt.
-- The settled power-down current is not characterised (see above).
+- The simulated power-down current, up to 1.3 mA at ss_hot, is well above the
+  plan's 150 uA budget, and its path through the main stack is not
+  understood (see above).
 - The small-signal gain peaks near 560 MHz, 7 dB above its in-band value (see
   the typical curves).
 - Each stacked device is designed for a peak Vds under 2.0 V at P1dB. Drive

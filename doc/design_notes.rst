@@ -707,9 +707,25 @@ Power-down current
 The function bench prints the mean supply currents from 200 to 290 ns, late in
 its power-down. The whole CI run of commit 51adf75 reads 382 to 500 uA from VDD
 and 242 to 939 uA from VDDPA over the corners, against the plan's 150 uA
-budget. The power-down starts at a power-up 300 ns earlier, and the VDDPA
-current is largest at ss_hot, where the nodes charge slowest, so most of it is
-charge still flowing into the bias and stack nodes. A scratch run with PD held
-for 2.3 us (``signoff sim signoff/pa.toml function --corner tt`` with the
-release moved) passed signoff's 30-minute limit without finishing, so the
-settled current was not measured. It is left open in the datasheet.
+budget. A scratch run with PD held high for 2.3 us inside the function bench
+passed signoff's 30-minute limit without finishing. A second scratch run, the
+quiescent bench changed to power up with PD high, no input, trapezoidal steps
+of 20 ps for 2 us (``signoff sim signoff/pa.toml quiescent --corner CORNER
+--samples 0`` in a copy), took about a minute a corner. Its currents are the
+same from 200 ns to 2 us: 426 uA from VDD and 184 uA from VDDPA at tt, 379 and
+965 uA at ss_hot, 374 and 729 uA at ss_cold, and 496 and 858 uA at ff_cold. So
+the function bench's figures are close to settled.
+
+At ss_hot in power-down the main CS device's gate sits at 9 uV and it carries
+5 nA, while XM2 to XM4, whose gates stay on the ladder taps (1.50, 2.22 and
+2.95 V), carry 0.32, 0.57 and 0.77 mA at their drains, and the stack nodes sit
+at 0.95, 1.62 and 2.33 V. Each p-well to deep n-well diode, probed with a
+series source, carries only picoamperes, and no gate, resistor or capacitor on
+those nodes carries more, yet taking the four p-well diodes out of the
+schematic removes the stack current. A stand-alone deck of the four devices
+and four diodes with the same gate voltages reproduces 0.3 to 0.4 mA, and
+adding sources at XM2's terminals stops its operating point from converging.
+We did not find where the current leaves the stack, and it may be an artefact
+of the floating stack nodes in the simulator. It stays an open point against
+the plan's budget, and the datasheet quotes the simulated figures as such. The
+VDD part, about 0.4 mA, was not broken down.
