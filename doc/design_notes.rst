@@ -273,7 +273,12 @@ which is past the 20 minutes aimed at for a single run. That CI run took 26
 minutes and 135 minutes of CPU. Whole runs of the same circuits do not repeat
 to the last digit: the runs of commits ae20004, 0c12d14 and f9c1e78 spread
 output P1dB by up to 0.03 dB and AM-PM by up to 0.04 deg, which sets how far
-apart two figures must be before they say anything.
+apart two figures must be before they say anything. Two clean builds of the
+layout write the same extracted capacitors in a different order (compared
+after sorting), and that order alone moves ngspice's figures. The ramp at tt
+on this machine's own build read 16.401 dBm and 0.968 deg, and the same
+commit's CI build 16.395 dBm and 0.898 deg, so the AM-PM spread between builds
+can reach 0.07 deg.
 
 Stack swing division
 --------------------
