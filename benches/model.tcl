@@ -117,8 +117,10 @@ set modelGain [expr {20.0 * log10(hypot($i, $q) / $amplitude)}]
 set modelPhase [expr {atan2($q, $i) * 180.0 / acos(-1.0)}]
 puts [format "model_gain_db = %.4f" $modelGain]
 puts [format "model_phase_deg = %.4f" $modelPhase]
-puts [format "gain_error_db = %.4f" [expr {abs([dict get $transistors gain_db] - $modelGain)}]]
-puts [format "phase_error_deg = %.4f" [expr {abs([pameas::wrap_degrees [expr {[dict get $transistors phase_deg] - $modelPhase}]])}]]
+lassign [pameas::model_errors [dict get $transistors gain_db] [dict get $transistors phase_deg] \
+             $modelGain $modelPhase] gainError phaseError
+puts [format "gain_error_db = %.4f" $gainError]
+puts [format "phase_error_deg = %.4f" $phaseError]
 
 # TWO TONES ON THE MODEL
 # Each tone is set to toneBackoffDb below the output P1dB by bisection on its

@@ -17,6 +17,27 @@ test wrap-garbled {a phase that is not a number is an error} -body {
     fails {pameas::wrap_degrees 12x} {phase is not a number*}
 } -result ok
 
+# MODEL ERRORS
+test model-errors-both-signs {a model 0.3 dB and 1.2 deg over or under reads the same errors} -body {
+    lassign [pameas::model_errors 20.0 -106.0 20.3 -104.8] gainHigh phaseHigh
+    lassign [pameas::model_errors 20.0 -106.0 19.7 -107.2] gainLow phaseLow
+    list [near $gainHigh 0.3 1e-9] [near $phaseHigh 1.2 1e-9] [near $gainLow 0.3 1e-9] [near $phaseLow 1.2 1e-9]
+} -result {ok ok ok ok}
+
+test model-errors-wrap {179 deg against -179 deg is 2 deg apart, not 358} -body {
+    lassign [pameas::model_errors 20.0 179.0 20.0 -179.0] gainError phaseError
+    list [near $gainError 0.0 1e-12] [near $phaseError 2.0 1e-9]
+} -result {ok ok}
+
+test model-errors-factor-two {a model at twice the voltage gain is 6.02 dB off} -body {
+    lassign [pameas::model_errors [expr {20.0 * log10(10.0)}] 0.0 [expr {20.0 * log10(20.0)}] 0.0] gainError
+    near $gainError 6.0206 1e-4
+} -result ok
+
+test model-errors-garbled {a gain that is not a number is an error} -body {
+    fails {pameas::model_errors nan 0.0 20.0 0.0} {gain or phase is not a number*}
+} -result ok
+
 # SETTLED GAIN AND PHASE
 # Cosines of known amplitude and phase, 32 samples a cycle.
 proc cosine_cycles {amplitude phaseDeg cycles} {

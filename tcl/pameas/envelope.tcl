@@ -49,6 +49,19 @@ proc pameas::settled {source output count {skip 0}} {
                 phase_deg [wrap_degrees $shift] input $input output $output]
 }
 
+# MODEL AGAINST TRANSISTORS
+# Absolute gain difference (dB) and absolute phase difference (deg), the phase
+# difference wrapped to +-180 deg before its size is taken.
+proc pameas::model_errors {transistorGain transistorPhase modelGain modelPhase} {
+    foreach value [list $transistorGain $transistorPhase $modelGain $modelPhase] {
+        if {![finite $value]} {
+            error "gain or phase is not a number: $value"
+        }
+    }
+    return [list [expr {abs($transistorGain - $modelGain)}] \
+                [expr {abs([wrap_degrees [expr {$transistorPhase - $modelPhase}]])}]]
+}
+
 # TABLE FILE FOR THE MODEL
 # rows of {input amplitude, output amplitude, phase}, as envelope_table gives.
 proc pameas::write_table {path rows {comment ""}} {
