@@ -17,8 +17,11 @@ Results
 Every simulated figure in this datasheet comes from one whole CI run,
 ``bash .ci/run`` in a clean clone of commit 51adf75, unless it names another
 run. That run ran ``signoff run`` on ``signoff/pa.toml`` and
-``signoff/core.toml`` at the four corners, and both ended in SIGNOFF PASS. The
-source column says what was simulated:
+``signoff/core.toml`` at the four corners, and both ended in SIGNOFF PASS. A
+later whole run of commit a17f9f3, whose only change to a bench moves the model
+bench's error arithmetic into the measurement package, also passed, and its
+figures lie within 0.017 dB, 0.014 deg and 0.06 % of these. The source column
+says what was simulated:
 
 - *extracted core*: the driver, linearizer and bias from their extracted
   layouts (capacitance only, parallel devices merged), the main stage, matches

@@ -43,7 +43,7 @@ The figures below come from one whole `bash .ci/run` in a clean clone of commit 
 | quiescent_mismatch (own row, 8 samples, tt) | at most 100 mW | 72.8 mW (largest sample) | | met |
 | core: function, drawn core extracted | at least 18 dB | 27.04 dB | 26.05 dB (ss_hot) | met |
 
-signoff/core.toml also passes DRC (KLayout and Magic), LVS and extraction of the three drawn cells, and its planted layout fault (a main-mirror finger left out) fails LVS as it should. In signoff/pa.toml the missing gate-damping resistor fails gain_ceiling (42.96 dB at ff_cold), and a main mirror of 16 fingers fails imd3 (-28.84 dBc). Both configurations ended in SIGNOFF PASS. The CI run took 28 minutes on 8 cores, with 116 minutes of CPU, and `make test` reported 75 passed, 0 failed.
+signoff/core.toml also passes DRC (KLayout and Magic), LVS and extraction of the three drawn cells, and its planted layout fault (a main-mirror finger left out) fails LVS as it should. In signoff/pa.toml the missing gate-damping resistor fails gain_ceiling (42.96 dB at ff_cold), and a main mirror of 16 fingers fails imd3 (-28.84 dBc). Both configurations ended in SIGNOFF PASS. The CI run took 28 minutes on 8 cores, with 116 minutes of CPU, and `make test` reported 75 passed, 0 failed. A second whole run, of commit a17f9f3, which moves the model bench's error arithmetic into the measurement package and adds its tests, ended the same way (79 passed, 0 failed, SIGNOFF PASS for both) in 29 minutes and 118 minutes of CPU. Its figures differ from those above by at most 0.017 dB in P1dB, 0.014 deg in AM-PM and 0.06 % in PAE, the spread between two builds of the layout, and its model and IMD3 figures are the same to the last digit.
 
 The model bench's two-tone IMD3 and the ramp bench's estimate from its own tables agree: -30.96 and -30.81 dBc at tt, -30.63 and -30.62 at ss_hot, -30.78 and -30.94 at ss_cold, -28.61 and -28.55 at ff_cold. The benches also print figures that no row holds. At tt: input P1dB -9.78 dBm, each stacked device's minimum Vds at P1dB (0.19, 0.20, 0.16 and 0.17 V), and peak MP Vsg 1.29 V. The quiescent bench prints each stage's current (12.0 mA main, 12.4 mA driver at tt) and VLIN, and the function bench the wake-up of each bias node after a real power-down (316 ns at worst, MP's gate at ss_hot). The corner crossings outside CI are in doc/design_notes.rst, and three of them miss P1dB (see `signoff/pending`).
 
