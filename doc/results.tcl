@@ -129,12 +129,21 @@ foreach configuration {pa core} {
             append label " ([dict get $row samples] samples)"
             set cells [list "[worst_sample $row $pairs] (worst sample)" "" "" ""]
         } else {
+            # A row holds at every corner unless it names its own.
+            set expected $corners
+            if {[dict exists $row corners]} {
+                set expected [regexp -all -inline {[a-z_]+} [dict get $row corners]]
+            }
             foreach corner $corners {
                 set cell ""
                 foreach pair $pairs {
                     if {[lindex $pair 0] eq $corner} {
                         set cell [lindex $pair 1]
                     }
+                }
+                if {$cell eq "" && $corner in $expected} {
+                    puts stderr "row $name of $configuration has no value at $corner in the run"
+                    exit 1
                 }
                 lappend cells $cell
             }
