@@ -9,7 +9,7 @@ x1 RFIN RFOUT VDD VDDPA 0 IREF PD pa
 .include $ROOT/benches/ramp_drive.spice
 
 .save v(x1.gd) v(x1.dd) v(x1.xdrv.n1) v(x1.xdrv.g2)
-.save v(x1.gm) v(x1.xmain.n1) v(x1.xmain.n2) v(x1.xmain.n3) v(x1.dm)
+.save v(x1.gm) v(x1.vgm1) v(x1.xmain.n1) v(x1.xmain.n2) v(x1.xmain.n3) v(x1.dm)
 .save v(x1.xmain.g2) v(x1.xmain.g3) v(x1.xmain.g4)
 .save v(x1.lin) v(x1.xlin.mpg)
 .end

@@ -64,18 +64,26 @@ foreach {device terminals} $devices {
     lappend junctionPairs $device.dnwell [expr {-[tcl::mathfunc::min {*}[lrange [dict get $drainStats minimum] $first $last]]}]
 }
 
-# CS GATE MEAN SHIFT FROM -20 DBM TO P1DB
-# A bias that rectifies the carrier moves the gate's cycle mean as the drive rises.
-set shiftPairs {}
+# CS GATE MEANS FROM -20 DBM TO P1DB
+# The main gate's mean rises with the drive by design, so it is printed only. A
+# driver bias that rectifies the carrier pulls the driver gate's mean down.
 foreach {name gate} {main x1.gm driver x1.gd} {
     set means [dict get [pameas::trimmed [pameas::cycle_stats [node $gate] $perCycle] $hold] mean]
-    set shift [expr {1e3 * [pameas::mean_shift $means $first $last]}]
-    puts [format "gate_shift_%s_mv = %.3f" $name $shift]
-    lappend shiftPairs $name [expr {abs($shift)}]
+    set shift($name) [expr {1e3 * [pameas::mean_shift $means $first $last]}]
 }
-lassign [pameas::worst max $shiftPairs] where value
-puts [format "gate_shift_mv = %.3f" $value]
-puts "# gate_shift_mv is set by the $where gate"
+puts [format "gate_rise_main_mv = %.3f" $shift(main)]
+puts [format "gate_shift_driver_mv = %.3f" $shift(driver)]
+puts [format "gate_shift_mv = %.3f" [expr {abs($shift(driver))}]]
+puts "# gate_shift_mv is the size of the driver gate's move"
+
+# CARRIER AT THE MAIN REPLICA
+# The replica at VGM1 must see no more than a few per cent of the gate's swing, or
+# it rectifies the carrier.
+set replica [pameas::trimmed [pameas::cycles $times [node x1.vgm1] $frequency] $hold]
+set gate [pameas::trimmed [pameas::cycles $times [node x1.gm] $frequency] $hold]
+lassign [pameas::largest_ratio [dict get $replica amplitude] [dict get $gate amplitude] $first $last] where ratio
+puts [format "replica_ripple_pct = %.3f" [expr {100.0 * $ratio}]]
+puts [format "# replica_ripple_pct is largest at %.2f dBm input" [lindex [dict get $figures pin] $where]]
 
 # LINEARIZER OVER THE WHOLE RAMP
 set lin [pameas::cycle_stats [node x1.lin] $perCycle]

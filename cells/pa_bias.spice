@@ -1,4 +1,4 @@
-.subckt pa_bias IREF PD VDD VDDPA VSS VGD1 VGDC VGM1 VGM2 VGM3 VGM4 VLIN
+.subckt pa_bias IREF PD VDD VDDPA VSS VGD1 VGDC VGM1 VGM2 VGM3 VGM4 VLIN IDET
 
 * REFERENCE AND NMOS MIRROR
 Xreference IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 10 uA a finger, never switched
@@ -8,7 +8,8 @@ Xlin_sink VLIN IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=20 as=2.9 ad=2.9 
 * PMOS MIRROR
 * The transfer leg stays on in power-down so the mirror gate needs no recharge at wake-up.
 Xpmos_diode pmos_gate pmos_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 10 uA a finger
-Xmain_mirror main_leg pmos_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=24 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 240 uA, 12 mA times 4 of 200 fingers
+Xmain_mirror main_leg pmos_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=72 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 720 uA, 12 mA times 12 of 200 fingers
+Xdetector_mirror IDET pmos_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 20 uA, the envelope detector's threshold
 Xdriver_mirror driver_leg pmos_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=50 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 500 uA, 12 mA times 4 of 96 fingers
 
 * POWER-DOWN SWITCHES
@@ -20,7 +21,8 @@ Xdriver_clamp VGD1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29
 
 * CS REPLICAS
 * Both replicas carry more than one finger to keep the time constant of each gate bias node under 50 ns.
-Xmain_replica VGM1 VGM1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ main CS finger, 60 uA each
+* The main replica's twelve fingers also keep the envelope boost's path from VGM1 to the gate under 10 ns.
+Xmain_replica VGM1 VGM1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ main CS finger, 60 uA each
 Xdriver_replica VGD1 VGD1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ driver CS finger, 125 uA each, four for a 150 ohm source
 
 * MAIN STACK LADDER

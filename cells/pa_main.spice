@@ -9,8 +9,8 @@ XM4 D g4 n3 n3 sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=200 as=146.45 ad=145.0 p
 * CS GATE DAMPING AND BIAS
 XRdamp G gate_bias VSS sky130_fd_pr__res_high_po w=15 l=0.5 ; 39 ohm, sets the stage gain and damps the gate
 XCbypass gate_bias VSS sky130_fd_pr__cap_mim_m3_1 w=54.77 l=54.77 ; 6.0 pF, 32 ohm at f0 under the damping resistor
-XRiso1 gate_bias VGM1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 ; 1 kohm, with XCfilter keeps RF off the replica
-XCfilter VGM1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 ; 3.6 pF, 53 ohm at f0, so the replica sees 5 % of the bias-node ripple
+XRiso1 gate_bias VGM1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.65 ; 166 ohm, low so the envelope boost reaches the gate within 8 ns
+XCfilter VGM1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8 ; 14.4 pF, 13 ohm at f0, so the replica sees 8 % of the bias-node ripple
 
 * STACK GATES
 XC2 g2 VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 ; 1.37 pF, lets XM1 take its share of the swing so XM2 is not first at the knee

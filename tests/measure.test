@@ -247,6 +247,37 @@ test shift-garbled {a mean that is not a number is an error} -body {
     fails {pameas::mean_shift {0.5 x 0.5} 0 2} {*not a number*}
 } -result ok
 
+# LARGEST RATIO
+test ratio-known {the largest ratio and its cycle} -body {
+    lassign [pameas::largest_ratio {0.01 0.02 0.03 0.01} {0.5 0.5 0.6 0.5} 0 3] cycle ratio
+    list $cycle [near $ratio 0.05 1e-12]
+} -result {2 ok}
+
+test ratio-either-order {the largest ratio is found wherever it lies} -body {
+    list [lindex [pameas::largest_ratio {0.04 0.01} {1.0 1.0} 0 1] 0] \
+        [lindex [pameas::largest_ratio {0.01 0.04} {1.0 1.0} 0 1] 0]
+} -result {0 1}
+
+test ratio-factor-two {a doubled numerator doubles the ratio} -body {
+    near [lindex [pameas::largest_ratio {0.02 0.06} {0.5 0.6} 0 1] 1] 0.1 1e-12
+} -result ok
+
+test ratio-span-only {cycles outside the span are not counted} -body {
+    lindex [pameas::largest_ratio {0.9 0.01 0.02 0.9} {1.0 1.0 1.0 1.0} 1 2] 0
+} -result 2
+
+test ratio-zero {a zero denominator is an error} -body {
+    fails {pameas::largest_ratio {0.1 0.1} {0.5 0.0} 0 1} {*not positive*}
+} -result ok
+
+test ratio-garbled {an amplitude that is not a number is an error} -body {
+    fails {pameas::largest_ratio {0.1 x} {0.5 0.5} 0 1} {*not a number*}
+} -result ok
+
+test ratio-lengths {lists of unequal length are an error} -body {
+    fails {pameas::largest_ratio {0.1 0.1 0.1} {0.5 0.5} 0 1} {*differ*}
+} -result ok
+
 # WAKE-UP TIME
 # A node at 0 V until release at 100 ns, then rising as 0.8 (1 - exp(-t / tau)),
 # one cycle mean a nanosecond.

@@ -159,6 +159,35 @@ proc pameas::mean_shift {means first last} {
     return $shift
 }
 
+# LARGEST RATIO OF TWO PER-CYCLE AMPLITUDES
+# Largest numerator over denominator, cycle by cycle, from first to last.
+# Returns {index ratio}.
+proc pameas::largest_ratio {numerator denominator first last} {
+    if {[llength $numerator] != [llength $denominator]} {
+        error "the two amplitude lists differ in length"
+    }
+    if {$first < 0 || $last >= [llength $numerator] || $first > $last} {
+        error "span $first to $last lies outside the [llength $numerator] cycles"
+    }
+    set worst -1
+    set ratio 0.0
+    for {set cycle $first} {$cycle <= $last} {incr cycle} {
+        set top [lindex $numerator $cycle]
+        set bottom [lindex $denominator $cycle]
+        if {![string is double -strict $top] || ![string is double -strict $bottom]} {
+            error "amplitude of cycle $cycle is not a number"
+        }
+        if {$bottom <= 0.0} {
+            error "amplitude of cycle $cycle is not positive: $bottom"
+        }
+        if {$worst < 0 || $top / $bottom > $ratio} {
+            set worst $cycle
+            set ratio [expr {double($top) / $bottom}]
+        }
+    }
+    return [list $worst $ratio]
+}
+
 # WAKE-UP TIME OF A BIAS NODE
 # Time after release at which the cycle mean last lies outside a band about the
 # mean of the last finalCount cycles. The band is a share of the step from the
