@@ -1,94 +1,19 @@
-lappend auto_path [file join [pwd] tcl]
-package require pameas
-
-source [file join [pwd] benches ramp_read.tcl]
-
-set root [pwd]
-set runDir $env(SIGNOFF_DIR)
-set corner $env(SIGNOFF_CORNER)
-set ohms 50.0
+set benchName model
+source [file join [pwd] benches envelope_runs.tcl]
 
 set backoffDb 3.0
 set settledCycles 20
 set driftCycles 84             ;# the same window 100 ns earlier
-set toneSamples 256
 set toneBackoffDb 6.0
-set bisectionSteps 40
 
-proc fail {message} {
-    puts stderr "model bench: $message"
-    exit 1
-}
-
-# MODEL BUILD
-set sources [list $root/model/pa_envelope.sv $root/model/pa_envelope_run.sv]
-if {[catch {exec -ignorestderr iverilog -g2012 -o [file join $runDir model.vvp] {*}$sources} message]} {
-    fail "iverilog failed: $message"
-}
-
-# TRANSISTOR RUNS
-# Each deck includes signoff's header and netlist, the PA and one drive file.
-# Trapezoidal steps of 10 ps run four times faster than the ramp bench's Gear
-# steps of 5 ps; the design notes give their check against 5 ps.
-proc simulate {name drive rawName {parameters {}}} {
-    global root runDir env
-    set folder [file join $runDir $name]
-    file mkdir $folder
-    set deck [open [file join $folder $name.sp] w]
-    puts $deck "digstack $name run for the envelope model"
-    puts $deck ".option num_threads=1 interp method=trap"
-    puts $deck ".param step_max=10p"
-    puts $deck ".include $env(SIGNOFF_HEADER)"
-    puts $deck ".include $env(SIGNOFF_NETLIST)"
-    puts $deck ".include $root/cells/pa.spice"
-    foreach {parameter value} $parameters {
-        puts $deck ".param $parameter=$value"
-    }
-    puts $deck "x1 RFIN RFOUT VDD VDDPA 0 IREF PD pa"
-    puts $deck ".include $root/benches/supplies.spice"
-    puts $deck ".include $root/benches/$drive"
-    puts $deck ".end"
-    close $deck
-    if {[catch {exec sh -c "cd $folder && exec ngspice -b $name.sp >run.log 2>&1"} message]} {
-        fail "ngspice failed on $name: $message (see $folder/run.log)"
-    }
-    set raw [file join $folder $rawName]
-    if {![file exists $raw]} {
-        fail "ngspice wrote no $raw"
-    }
-    return [pameas::read_raw $raw]
-}
-
-# MODEL RUNS
-proc run_model {name samples} {
-    global runDir
-    set stimulus [file join $runDir $name.stimulus]
-    set response [file join $runDir $name.response]
-    file delete $response
-    pameas::write_samples $stimulus $samples
-    if {[catch {exec -ignorestderr vvp -n [file join $runDir model.vvp] +table=[file join $runDir model.table] \
-                    +stimulus=$stimulus +response=$response} message]} {
-        fail "the model failed on $name: $message"
-    }
-    set result [pameas::read_samples $response]
-    if {[llength $result] != [llength $samples]} {
-        fail "the model gave [llength $result] samples for [llength $samples] on $name"
-    }
-    return $result
-}
+build_model
 
 # RAMP AND TABLES
-set ramp [read_ramp [simulate ramp ramp_drive.spice ramp.raw]]
-set source [dict get $ramp source]
-set output [dict get $ramp output]
+set ramp [ramp_table]
+set rows [dict get $ramp rows]
 set figures [dict get $ramp figures]
 set p1dbIn [dict get $figures p1db_in_dbm]
 set p1dbOut [dict get $figures p1db_dbm]
-
-set rows [pameas::envelope_table [dict get $source amplitude] [dict get $output amplitude] \
-              [dict get $figures phase] 0 [expr {[llength [dict get $figures pin]] - 1}]]
-pameas::write_table [file join $runDir model.table] $rows \
-    "AM-AM and AM-PM of the PA at corner $corner, from the slow input ramp\ninput amplitude (V, open-circuit source behind 50 ohm), load amplitude (V), phase (deg)"
 puts [format "p1db_dbm = %.4f" $p1dbOut]
 puts [format "p1db_in_dbm = %.4f" $p1dbIn]
 puts "table_rows = [llength $rows]"
@@ -123,31 +48,7 @@ puts [format "gain_error_db = %.4f" $gainError]
 puts [format "phase_error_deg = %.4f" $phaseError]
 
 # TWO TONES ON THE MODEL
-# Each tone is set to toneBackoffDb below the output P1dB by bisection on its
-# drive. The envelope's peak is twice a tone, so the drive stays within half the
-# table's last row, less a part in a million for the rounding of the files.
-set target [expr {$p1dbOut - $toneBackoffDb}]
-set low 0.0
-set high [expr {0.5 * (1.0 - 1e-6) * [lindex $rows end 0]}]
-proc two_tone {amplitude} {
-    global toneSamples
-    set response [run_model two_tone [pameas::two_tone_drive $amplitude $toneSamples]]
-    return [pameas::imd3_tones $response $toneSamples]
-}
-lassign [two_tone $high] tone
-if {[pameas::dbm_delivered $tone $ohms] < $target} {
-    fail "the table ends before each tone reaches [format %.2f $target] dBm"
-}
-for {set step 0} {$step < $bisectionSteps} {incr step} {
-    set middle [expr {0.5 * ($low + $high)}]
-    lassign [two_tone $middle] tone
-    if {[pameas::dbm_delivered $tone $ohms] < $target} {
-        set low $middle
-    } else {
-        set high $middle
-    }
-}
-lassign [two_tone $high] tone dbc side
+lassign [model_tone_drive $rows [expr {$p1dbOut - $toneBackoffDb}]] toneDrive tone dbc side
 puts [format "imd3_tone_dbm = %.4f" [pameas::dbm_delivered $tone $ohms]]
 puts [format "imd3_dbc = %.4f" $dbc]
 puts "# imd3_dbc is taken on the model, two tones 4 MHz apart; the $side product is the worse"

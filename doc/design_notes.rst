@@ -694,6 +694,91 @@ current raises output P1dB, so the ramp rows would not catch this slip. The
 model's agreement holds with it in place (0.001 dB and 0.051 deg), which shows
 that the row fails on the circuit's IMD3, not on a model error.
 
+Model against a transistor two-tone
+-----------------------------------
+
+The model's tables come from a slow ramp, so the model has no memory, and a
+bias that follows the envelope more slowly than a 4 MHz two-tone would leave
+its IMD3 wrong. The twotone bench holds it against the transistors at tt. It
+runs its own ramp (trapezoidal, 10 ps) for P1dB and the tables, finds on the
+model the tone drive that puts each output tone 6 dB below the output P1dB, and
+runs two tones at 834.5 and 838.5 MHz on the transistors at that drive and at
+0.25 dB below and above it. The three runs are one-thread ngspice processes
+side by side, each 1.2 us on trapezoidal steps of at most 10 ps, written on a
+50 ps grid. A least-squares fit over the last 1 us reads the tones and the
+third-order products, and a parabola through the three runs gives the
+transistors' IMD3 at the model's tone power. IMD3 is the worse product against
+the tone beside it, as on the model.
+
+The output carries a second harmonic about 10 dB below the tones at this drive.
+In a scratch run of the bench's two-tone deck at 10.21 dBm a tone (tt,
+extracted driver, linearizer and bias), a fit of the tones and their products
+near the carrier alone left 25 % of the waveform's rms unexplained and read the
+lower product 0.06 dB high. The fit therefore takes every mixing product up to
+the ninth order in the first four harmonic zones, and DC, 42 tones in all. It
+then leaves 1.4 to 1.5 % unexplained, and the bench refuses a run that leaves
+more than 3 %. Fits over the two halves of the window show whether the bias has
+settled, and the bench refuses a run whose tones move more than 0.02 dB or whose
+IMD3 moves more than 0.25 dB between them. It also fits the source's tones,
+which linear interpolation onto the output grid reads 2e-4 low from 10 ps
+steps, the same at the source and at the load.
+
+We checked the 10 ps step once against 5 ps with the whole bench at tt
+(``signoff sim signoff/pa.toml twotone --corner tt --samples 0``, and the same
+with ``--at step_max=5p``, which halves the step of the ramp and of the
+two-tones alike; extracted driver, linearizer and bias):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 10 ps
+     - 5 ps
+   * - P1dB of its ramp
+     - 16.396 dBm
+     - 16.385 dBm
+   * - Tone power and IMD3, 0.25 dB below
+     - 10.203 dBm, -32.01 dBc
+     - 10.193 dBm, -32.05 dBc
+   * - Tone power and IMD3, at the model's drive
+     - 10.399 dBm, -30.86 dBc
+     - 10.390 dBm, -30.95 dBc
+   * - Tone power and IMD3, 0.25 dB above
+     - 10.588 dBm, -29.78 dBc
+     - 10.581 dBm, -29.92 dBc
+   * - imd3_transistor_dbc
+     - -30.885
+     - -30.977
+   * - imd3_model_dbc
+     - -30.961
+     - -30.973
+   * - imd3_difference_db
+     - 0.077
+     - 0.005
+   * - Largest move between the fit's halves, tones and IMD3
+     - 0.0006 dB, 0.042 dB
+     - 0.0007 dB, 0.040 dB
+   * - Wall time and CPU time of the bench
+     - 8.6 min, 12.5 min
+     - 25.2 min, 32.2 min
+
+The 10 ps step reads the transistors' IMD3 0.09 dB high and the model's 0.01
+dB high, so the difference moves 0.07 dB against the 1 dB that the twotone row
+allows. The bench keeps 10 ps. The three transistor runs took about 2 minutes
+of one core each at 10 ps and 5.5 at 5 ps, and the ramp 6 and 19 minutes. Both
+runs of the bench shared the machine with other work, at a load average of 10
+to 15 on 8 cores, so a quiet machine is faster.
+
+The two products of the transistors differ by about 0.2 dB, and the worse side
+changes between runs and steps. The model's two products are equal to rounding,
+as a memoryless model's are, so the model cannot show that asymmetry. It stays
+well inside the row.
+
+The bench and the model bench share their runs (``benches/envelope_runs.tcl``).
+The model bench at tt gives the same figures to the last digit before and after
+the move (``signoff sim signoff/pa.toml model --corner tt --samples 0``, imd3_dbc
+-30.961 dBc).
+
 Gain peak below the carrier
 ---------------------------
 

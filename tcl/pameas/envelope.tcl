@@ -157,25 +157,12 @@ proc pameas::tones {samples count bins} {
 }
 
 # TWO-TONE IMD3
-# The tones are bins -1 and +1 and the third-order products bins -3 and +3. Each
-# product is taken against the tone beside it, and the worse is returned with the
-# mean tone amplitude: {tone amplitude, imd3 in dBc, the worse side}.
+# The tones are bins -1 and +1 and the third-order products bins -3 and +3.
+# Returns {mean tone amplitude, imd3 in dBc, the worse side}, as imd3_pick picks.
 proc pameas::imd3_tones {samples count} {
     set levels [tones $samples $count {-3 -1 1 3}]
-    set pairs {}
-    foreach {side product tone} {lower -3 -1 upper 3 1} {
-        set toneAmplitude [lindex [dict get $levels $tone] 0]
-        set productAmplitude [lindex [dict get $levels $product] 0]
-        if {$toneAmplitude <= 0} {
-            error "no tone in bin $tone"
-        }
-        if {$productAmplitude <= 0} {
-            lappend pairs $side -999.0
-        } else {
-            lappend pairs $side [expr {20.0 * log10($productAmplitude / $toneAmplitude)}]
-        }
-    }
-    lassign [worst max $pairs] side dbc
-    set mean [expr {0.5 * ([lindex [dict get $levels -1] 0] + [lindex [dict get $levels 1] 0])}]
+    set amplitudes [lmap bin {-3 -1 1 3} {lindex [dict get $levels $bin] 0}]
+    lassign [imd3_pick {*}$amplitudes] dbc side
+    set mean [expr {0.5 * ([lindex $amplitudes 1] + [lindex $amplitudes 2])}]
     return [list $mean $dbc $side]
 }

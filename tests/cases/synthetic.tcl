@@ -75,3 +75,24 @@ proc synthetic::truncate {from to keepFraction} {
     puts -nonewline $channel [string range $content 0 [expr {$keep - 1}]]
     close $channel
 }
+
+# SUM OF TONES
+# Samples at step from time zero of offset plus each {frequency amplitude phase}
+# as amplitude*cos(2*pi*frequency*t + phase), the phase in degrees. Returns
+# {times values}.
+proc synthetic::tones {step count offset components} {
+    variable pi
+    set times {}
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$index * $step}]
+        set value $offset
+        foreach component $components {
+            lassign $component frequency amplitude phase
+            set value [expr {$value + $amplitude * cos(2.0 * $pi * $frequency * $time + $phase * $pi / 180.0)}]
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
