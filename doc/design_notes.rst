@@ -759,18 +759,18 @@ two-tones alike; extracted driver, linearizer and bias):
      - 0.0006 dB, 0.042 dB
      - 0.0007 dB, 0.040 dB
    * - Wall time and CPU time of the bench
-     - 8.6 min, 12.5 min
+     - 8.6 and 8.9 min, 12.5 and 12.2 min (two runs)
      - 25.2 min, 32.2 min
 
 The 10 ps step reads the transistors' IMD3 0.09 dB high and the model's 0.01
 dB high, so the difference moves 0.07 dB against the 1 dB that the twotone row
-allows. The bench keeps 10 ps. The three transistor runs took about 2 minutes
+allows. The bench keeps 10 ps. The three transistor runs took 2 to 2.5 minutes
 of one core each at 10 ps and 5.5 at 5 ps, and the ramp 6 and 19 minutes. Both
 runs of the bench shared the machine with other work, at a load average of 10
 to 15 on 8 cores, so a quiet machine is faster.
 
-The two products of the transistors differ by about 0.2 dB, and the worse side
-changes between runs and steps. The model's two products are equal to rounding,
+The two products of the transistors differ by 0.01 to 0.11 dB in these runs,
+and the worse side changes between runs and steps. The model's two products are equal to rounding,
 as a memoryless model's are, so the model cannot show that asymmetry. It stays
 well inside the row.
 
