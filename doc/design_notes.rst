@@ -711,17 +711,17 @@ transistors' IMD3 at the model's tone power. IMD3 is the worse product against
 the tone beside it, as on the model.
 
 The output carries a second harmonic about 10 dB below the tones at this drive.
-In a scratch run of the bench's two-tone deck at 10.21 dBm a tone (tt,
+In a scratch copy of the bench's two-tone deck at 10.21 dBm a tone (tt,
 extracted driver, linearizer and bias), a fit of the tones and their products
 near the carrier alone left 25 % of the waveform's rms unexplained and read the
 lower product 0.06 dB high. The fit therefore takes every mixing product up to
-the ninth order in the first four harmonic zones, and DC, 42 tones in all. It
+the ninth order from DC to the fourth harmonic zone, 42 tones and an offset. It
 then leaves 1.4 to 1.5 % unexplained, and the bench refuses a run that leaves
 more than 3 %. Fits over the two halves of the window show whether the bias has
 settled, and the bench refuses a run whose tones move more than 0.02 dB or whose
-IMD3 moves more than 0.25 dB between them. It also fits the source's tones,
-which linear interpolation onto the output grid reads 2e-4 low from 10 ps
-steps, the same at the source and at the load.
+IMD3 moves more than 0.25 dB between them. It also holds the source's tones to the
+drive asked for within 1e-3. Linear interpolation onto the output grid reads
+them 2e-4 low from 10 ps steps, as it reads the load's.
 
 We checked the 10 ps step once against 5 ps with the whole bench at tt
 (``signoff sim signoff/pa.toml twotone --corner tt --samples 0``, and the same
