@@ -1,4 +1,4 @@
-.subckt pa_main G D VGM1 VGM2 VGM3 VGM4 VSS
+.subckt pa_main G D VGM1 BIAS VGM2 VGM3 VGM4 VSS
 
 * STACK
 XM1 n1 G VSS VSS sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=200 as=146.45 ad=145.0 ps=1068.6 pd=1058.0 ; 12 mA class AB, 60 ohm load line
@@ -7,10 +7,12 @@ XM3 n3 g3 n2 n2 sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=200 as=146.45 ad=145.0 
 XM4 D g4 n3 n3 sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=200 as=146.45 ad=145.0 ps=1068.6 pd=1058.0 ; same current density as XM1
 
 * CS GATE DAMPING AND BIAS
-XRdamp G gate_bias VSS sky130_fd_pr__res_high_po w=15 l=0.5 ; 39 ohm, sets the stage gain and damps the gate
-XCbypass gate_bias VSS sky130_fd_pr__cap_mim_m3_1 w=54.77 l=54.77 ; 6.0 pF, 32 ohm at f0 under the damping resistor
-XRiso1 gate_bias VGM1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.65 ; 166 ohm, low so the envelope boost reaches the gate within 8 ns
-XCfilter VGM1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8 ; 14.4 pF, 13 ohm at f0, so the replica sees 8 % of the bias-node ripple
+* The envelope boost enters at BIAS, whose resistance to ground (XRiso1 and the
+* replica) and its capacitance set most of the boost's time constant.
+XRdamp G BIAS VSS sky130_fd_pr__res_high_po w=15 l=0.5 ; 39 ohm, sets the stage gain and damps the gate
+XCbypass BIAS VSS sky130_fd_pr__cap_mim_m3_1 w=54.77 l=54.77 ; 6.0 pF, 32 ohm at f0 under the damping resistor
+XRiso1 BIAS VGM1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.2 ; 254 ohm, with XCfilter keeps RF off the replica
+XCfilter VGM1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8 ; 14.4 pF, 13 ohm at f0, so the replica sees 5 % of the bias-node ripple
 
 * STACK GATES
 XC2 g2 VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 ; 1.37 pF, lets XM1 take its share of the swing so XM2 is not first at the knee
@@ -52,7 +54,7 @@ Cwire_n3 n3 VSS 20f ; 100 um strap
 Cwire_g2 g2 VSS 10f
 Cwire_g3 g3 VSS 10f
 Cwire_g4 g4 VSS 10f
-Cwire_bias gate_bias VSS 10f
+Cwire_bias BIAS VSS 10f
 Cwire_snub snub VSS 5f
 
 .ends pa_main

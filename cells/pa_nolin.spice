@@ -6,12 +6,12 @@
 xin RFIN gd VSS pa_match_in series_length=1.1 pad_width=30
 xdrv gd dd vgd1 vgdc VSS pa_driver
 xinter dd gm VDD VSS pa_match_inter
-xmain gm dm vgm1 vgm2 vgm3 vgm4 VSS pa_main
+xmain gm dm vgm1 boost vgm2 vgm3 vgm4 VSS pa_main
 xout dm RFOUT VDDPA VSS pa_match_out
 
 * BIAS
 xbias IREF PD VDD VDDPA VSS vgd1 vgdc vgm1 vgm2 vgm3 vgm4 vlin idet pa_bias
-xenv dd vgm1 idet VDD VSS pa_envbias
+xenv dd boost idet IREF VDD VSS pa_envbias
 
 * WIRE LOADS
 * RF nets run about 100 um on metal 4 and 5, bias nets about 200 um on metal 2.

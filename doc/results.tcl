@@ -9,7 +9,7 @@ if {$runName eq ""} {
     exit 1
 }
 set root [file dirname [file dirname [file normalize [info script]]]]
-set corners {tt ss_hot ss_cold ff_cold}
+set corners {tt ss_hot ss_cold ff_cold ff_hot}
 
 # ROWS OF A CONFIGURATION
 # Only the keys of [[spec]] tables that the table needs are read.
