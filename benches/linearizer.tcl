@@ -58,7 +58,8 @@ foreach {name amplifier} $amplifiers {
 
 # AM-PM WITH AND WITHOUT
 foreach {name amplifier} $amplifiers {
-    set figures [dict get [read_ramp [pameas::read_raw [file join $runDir $name ramp.raw]]] figures]
+    set ramp [read_ramp [pameas::read_raw [file join $runDir $name ramp.raw]]]
+    set figures [dict get $ramp figures]
 
     set ampm($name) [dict get $figures ampm_deg]
     set phase [dict get $figures phase]
@@ -67,5 +68,6 @@ foreach {name amplifier} $amplifiers {
     puts [format "phase_shift_%s_deg = %.4f" $name $shift]
     puts [format "p1db_%s_dbm = %.4f" $name [dict get $figures p1db_dbm]]
     puts [format "pae_%s_pct = %.4f" $name [dict get $figures pae_pct]]
+    puts [format "end_%s_dbm = %.4f" $name [dict get $ramp end]]
 }
 puts [format "ampm_ratio = %.4f" [expr {$ampm(without) / $ampm(with)}]]

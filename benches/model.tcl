@@ -91,6 +91,7 @@ pameas::write_table [file join $runDir model.table] $rows \
     "AM-AM and AM-PM of the PA at corner $corner, from the slow input ramp\ninput amplitude (V, open-circuit source behind 50 ohm), load amplitude (V), phase (deg)"
 puts [format "p1db_dbm = %.4f" $p1dbOut]
 puts [format "p1db_in_dbm = %.4f" $p1dbIn]
+puts [format "ramp_end_dbm = %.4f" [dict get $ramp end]]
 puts "table_rows = [llength $rows]"
 
 # CONSTANT DRIVE ON THE TRANSISTORS

@@ -5,7 +5,8 @@ vpd PD 0 0
 rload RFOUT 0 50
 
 * RAMPED SOURCE
-* Held at -21 dBm for 100 ns, then rising 0.4 dB per 100 ns to -6 dBm available.
+* Held at -21 dBm for 100 ns, then rising 0.4 dB per 100 ns until 4 dB past the
+* drive at which the gain has fallen 1 dB, and never past 0 dBm available.
 .param f0=836.5e6 pstart=-21 rate=4e6 hold=100n
 .param astart={sqrt(0.4*pow(10, pstart/10))}
 bsource source 0 v = {astart}*pow(10, max(time-{hold}, 0)*{rate}/20)*sin(6.283185307179586*{f0}*time)
@@ -16,11 +17,82 @@ rsource source RFIN 50
 * The including deck sets the method and step_max, the largest time step.
 .csparam tmax={step_max}
 
+* STOP PAST COMPRESSION
+* The run pauses every 21 carrier cycles (0.1 dB of drive) and compares the gain
+* of the carrier over those cycles with its gain over the first dB after the hold.
+* Once it has fallen 1 dB, the run goes on for past dB of drive and ends there.
+* The gain is that of the fundamental, as the post scripts take it, because the
+* harmonics at RFOUT raise the whole power by about 0.2 dB near P1dB.
+* Each pause is a stop after a count of output points, and the spent stop is
+* deleted before the next is set. A stop on time would set a breakpoint that
+* changes the time steps, and a spent stop fires again on each internal step
+* before the next output point, each time writing a false sample. Every vector
+* the loop sets is made before the run, so that none is written with the run.
 .control
 set num_threads=1
 set filetype=binary
 let step = 1/(836.5e6*32)
-let stop = 100e-9 + 15/4e6
+let omega = 2*pi*836.5e6
+let stop = 100e-9 + 21/4e6
+let past = 4
+let window = 21*32
+let first = 84*32
+let next = (84 + 209)*32
+let last = 0
+let from = 0
+let reference = 0
+let gain = 0
+let compression = 0
+let fallen = 0
+let fall_dbm = 0
+let end_dbm = 0
+let failed = 0
+stop after $&next
 tran $&step $&stop 0 $&tmax
-write ramp.raw
+while 1
+  let last = length(time) - 1
+  if time[last] >= stop - step
+    break
+  end
+  if last + 1 < next
+    let failed = 1
+    break
+  end
+  if fallen = 1
+    break
+  end
+  if reference = 0
+    let from = first
+  else
+    let from = last - window + 1
+  end
+  let gain = (mean(v(rfout)[from,last]*cos(omega*time[from,last]))^2 + mean(v(rfout)[from,last]*sin(omega*time[from,last]))^2)/(mean(v(source)[from,last]*cos(omega*time[from,last]))^2 + mean(v(source)[from,last]*sin(omega*time[from,last]))^2)
+  if reference = 0
+    let reference = gain
+    let next = next + window
+  else
+    let compression = 10*log10(reference/gain)
+    if compression >= 1
+      let fallen = 1
+      let fall_dbm = -21 + 4e6*(time[last] - 100e-9)
+      let next = next + floor(past/(4e6*step))
+    else
+      let next = next + window
+    end
+  end
+  delete all
+  stop after $&next
+  resume
+end
+let end_dbm = -21 + 4e6*(time[last] - 100e-9)
+if fallen = 1
+  echo ramp ends at $&end_dbm dBm available and its gain fell 1 dB at $&fall_dbm dBm
+else
+  echo ramp ends at $&end_dbm dBm available and its gain never fell 1 dB
+end
+if failed = 0
+  write ramp.raw
+else
+  echo error: the run ended before the ramp compressed or reached its end
+end
 .endc

@@ -34,6 +34,9 @@ set last [dict get $figures last]
 foreach name {p1db_dbm p1db_in_dbm gain_small_db ampm_deg pae_pct} {
     puts [format "%s = %.4f" $name [dict get $figures $name]]
 }
+puts [format "end_dbm = %.4f" $end]
+puts [format "end_past_p1db_db = %.4f" $reach]
+puts "# the ramp stops 4 dB of drive past the point where its gain has fallen 1 dB, so end_dbm differs from corner to corner"
 
 # DEVICE PEAKS FROM -20 DBM UP TO P1DB
 set vdsPairs {}
@@ -78,6 +81,8 @@ puts [format "gate_shift_mv = %.3f" $value]
 puts "# gate_shift_mv is set by the $where gate"
 
 # LINEARIZER OVER THE WHOLE RAMP
+# The ramp ends where its own corner has compressed, so these cover less drive
+# where input P1dB is low.
 set lin [pameas::cycle_stats [node x1.lin] $perCycle]
 set vsg [pameas::cycle_stats [pameas::difference [node x1.lin] [node x1.xlin.mpg]] $perCycle]
 lappend junctionPairs linearizer.nwell [expr {-[tcl::mathfunc::min {*}[dict get $lin minimum]]}]
@@ -89,6 +94,7 @@ foreach {figure pairs} [list vds_peak_v $vdsPairs vgs_peak_v $vgsPairs vgd_peak_
     puts "# $figure is set by $where"
 }
 puts [format "mp_vsg_peak_v = %.4f" $mpVsg]
+puts [format "# mp_vsg_peak_v and the linearizer n-well in junction_fwd_v are taken over the whole ramp, which ends at %.2f dBm at this corner" $end]
 
 # DRIVER BACK-OFF
 # Output P1dB of the driver over what it delivers at the PA's P1dB. Where the driver
@@ -98,7 +104,7 @@ set driverGain [lmap a [dict get $driver amplitude] b [dict get $source amplitud
 set atPa [pameas::at_index [dict get $driver amplitude] [dict get $figures position]]
 if {[catch {pameas::compression_index $pin $driverGain} result]} {
     set own [lindex [dict get $driver amplitude] end]
-    puts "# driver_backoff_db is a lower bound: the driver does not compress by 1 dB within the ramp"
+    puts [format "# driver_backoff_db is a lower bound: the driver does not compress by 1 dB within the ramp, which ends at %.2f dBm" $end]
 } else {
     set own [pameas::at_index [dict get $driver amplitude] [lindex $result 0]]
 }

@@ -9,8 +9,11 @@ set holdTime 100e-9
 set smoothCycles 21
 set spanStart -20.0
 
+# The envelope tables of the IMD3 estimate and of the model need drive past P1dB.
+set reachMinimum 3.0
+
 proc read_ramp {raw} {
-    global frequency holdTime smoothCycles spanStart
+    global frequency holdTime smoothCycles spanStart reachMinimum
     set times [pameas::vector $raw time]
     set perCycle [pameas::samples_per_cycle [pameas::time_step $times] $frequency]
     set hold [expr {int(ceil($holdTime * $frequency))}]
@@ -18,6 +21,7 @@ proc read_ramp {raw} {
     set output [pameas::trimmed [pameas::cycles $times [pameas::vector $raw v(rfout)] $frequency] $hold]
     set supplies [pameas::supply_means $raw {vdd vvdd vddpa vvddpa} $perCycle $hold]
     set figures [pameas::ramp_figures $source $output $supplies 50.0 50.0 $spanStart $smoothCycles]
+    lassign [pameas::ramp_reach $figures $reachMinimum] end reach
     return [dict create times $times perCycle $perCycle hold $hold source $source \
-                output $output supplies $supplies figures $figures]
+                output $output supplies $supplies figures $figures end $end reach $reach]
 }

@@ -264,9 +264,10 @@ cycles, which is 0.1 dB of the ramp's drive, and the measurement tests show
 that the mean removes a +-0.5 deg alternating error and keeps a known AM-PM.
 
 A 5 ps ramp over the first cut's span (-25 to -3 dBm) took 29 minutes of CPU.
-The ramp now runs from -21 dBm, which leaves the first dB for the small-signal
+The ramp then ran from -21 dBm, which leaves the first dB for the small-signal
 reference, to -6 dBm, 4 dB past the highest input P1dB over the corners
-(-9.8 dBm at tt). Even so, the four ramps and the two ramps of the linearizer
+(-9.8 dBm at tt). It now ends at each corner's own compression (see "Where the
+ramp ends"). Even so, the four ramps and the two ramps of the linearizer
 bench each take 18 to 23 minutes of CPU in single runs, and about 22 minutes of
 wall time in the whole CI run of commit 0c12d14 with all eight cores busy,
 which is past the 20 minutes aimed at for a single run. That CI run took 26
@@ -550,7 +551,8 @@ The model bench (``benches/model.tcl``) does this at each corner:
 
 1. It runs its own ramp on the transistors, the ramp bench's drive and
    measurement, and writes the table from it, one row per 0.05 dB of drive
-   (286 rows from -21 to -6 dBm).
+   (from -21 dBm to 4 dB past the 1 dB point, 292 rows at tt; see "Where the
+   ramp ends").
 2. It runs a constant drive 3 dB below that ramp's input P1dB for 400 ns, more
    than nine of the slowest bias node's time constants (bias_tau, 42.3 ns at
    worst), and takes gain and phase over the
@@ -734,3 +736,158 @@ We did not find where the current leaves the stack, and it may be an artefact
 of the floating stack nodes in the simulator. It stays an open point against
 the plan's budget, and the datasheet quotes the simulated figures as such. The
 VDD part, about 0.4 mA, was not broken down.
+
+Where the ramp ends
+-------------------
+
+The ramp ended at a fixed -6 dBm available, 4 dB past the highest input P1dB
+of the first four corners. ff_hot's input P1dB is -9.81 dBm today, with 11.61
+dBm out, and needs to reach about -7 dBm for 14 dBm out once its main bias
+follows the envelope. A fixed end would then have to move to about -3 dBm, and
+every ramp at every corner would grow by a fifth. Each ramp now ends 4 dB past
+its own corner's 1 dB point instead. The rate, start,
+hold and time step are unchanged, and the linearizer and model benches include
+the same drive file, so their ramps end the same way.
+
+ngspice runs the ramp in segments. The ``.control`` block of
+``benches/ramp_drive.spice`` pauses the transient every 21 carrier cycles
+(0.1 dB of drive), takes the gain of the fundamental over those cycles against
+its gain over the first dB after the hold, and once it has fallen 1 dB lets the
+run go on for 4 dB more of drive. A hard end at 0 dBm available stops a ramp
+whose gain never falls, and the post scripts still refuse such a run. The raw
+file holds the whole run up to the stop, and ``read_ramp`` now refuses a ramp
+that ends less than 3 dB past input P1dB, which the model bench's two tones and
+imd3_est_dbc need.
+
+Three things in ngspice-45 had to be got right, all found on a scratch deck
+that drives a tanh amplifier from the same source:
+
+- A pause set with ``stop when time > t`` puts a breakpoint into the transient,
+  which cuts the step there. From the first such pause on, the samples differed
+  from an uninterrupted run, by up to 2 mV in 5 V by the end. A pause set with
+  ``stop after N``, a count of output points, sets no breakpoint.
+- With ``.option interp`` a spent ``stop after`` fires again on every internal
+  step until the next output point, and each of those pauses wrote a false
+  sample at the pause (129 of them). The loop deletes each stop before it sets
+  the next, and the run is then the uninterrupted one sample for sample.
+- A vector made during the run lands in the transient's plot and is written
+  into the raw file, so the loop makes all of its vectors before the run.
+
+A first version of the stop compared the whole power at RFOUT, and in
+``signoff sim signoff/pa.toml ramp --corner tt,ff_hot --samples 0`` it saw the
+1 dB fall 0.53 dB late at tt and 0.86 dB late at ff_hot, because the harmonics
+raise the whole power by about 0.2 dB near P1dB at tt. The stop now takes the
+fundamental, as the post scripts do.
+
+We checked it against the fixed end at tt with ``signoff sim signoff/pa.toml
+ramp --corner tt --samples 0`` before and after the change, on the same build of
+the extracted core. The new run's raw file matches the old one sample for
+sample up to the old end, where only the old run's last sample, at its stop
+time off the output grid, differs. Every figure up to P1dB is therefore the
+same to the last digit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - End at -6 dBm
+     - End 4 dB past the 1 dB fall
+   * - p1db_dbm
+     - 16.393 dBm
+     - 16.393 dBm
+   * - p1db_in_dbm
+     - -9.7791 dBm
+     - -9.7791 dBm
+   * - ampm_deg
+     - 0.947 deg
+     - 0.947 deg
+   * - pae_pct
+     - 35.441 %
+     - 35.441 %
+   * - imd3_est_dbc
+     - -30.885 dBc
+     - -30.885 dBc
+   * - end_dbm (last whole cycle)
+     - -6.005 dBm
+     - -5.661 dBm
+   * - mp_vsg_peak_v, over the whole ramp
+     - 1.292 V
+     - 1.298 V
+   * - driver_backoff_db, a lower bound from the ramp's end
+     - 3.80 dB
+     - 4.15 dB
+
+The ramp bench ends here at tt and at the corners we ran it at (``signoff sim
+signoff/pa.toml ramp --corner ff_hot,ss_hot --samples 0`` and ``--corner
+ff_cold``, extracted core). The end is the drive at the pause, and end_dbm,
+the last whole cycle, lies within 0.01 dB of it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input P1dB
+     - 1 dB fall seen by the stop
+     - End of the ramp
+     - Past input P1dB
+     - Simulated
+   * - tt
+     - -9.78 dBm
+     - -9.66 dBm
+     - -5.66 dBm
+     - 4.12 dB
+     - 3.94 us
+   * - ss_hot
+     - -10.50 dBm
+     - -10.36 dBm
+     - -6.36 dBm
+     - 4.13 dB
+     - 3.76 us
+   * - ff_hot
+     - -9.81 dBm
+     - -9.66 dBm
+     - -5.66 dBm
+     - 4.15 dB
+     - 3.94 us
+   * - ff_cold
+     - -15.52 dBm
+     - -15.38 dBm
+     - -11.38 dBm
+     - 4.14 dB
+     - 2.51 us
+
+The fixed end ran 3.85 us at every corner. ss_cold was not run; from its input
+P1dB in the whole CI run of commit 51adf75 (-11.13 dBm) its ramp will end near
+-7.0 dBm after 3.6 us. ff_hot's P1dB row still fails (11.61 dBm) until its main
+bias is redesigned. The figures taken over the whole ramp (mp_vsg_peak_v, the
+linearizer's n-well in junction_fwd_v) and driver_backoff_db, where the driver
+does not compress, now depend on where each corner's ramp ends, and the ramp
+bench says so where it prints them.
+
+The pauses cost nothing that we could measure. A copy of the tt deck and its
+``.spiceinit``, cut to 800 ns, took the same 201784 time points and 2075975
+iterations with 31 pauses as without, wrote the same raw file, and used 177 s
+of CPU against 194 s, the two run side by side. Other work kept the machine's
+load average between 8 and 16 on 8 cores through these runs, so single CPU
+times spread by about 10 %. The fixed-end and new ramps at tt, run side by
+side, took 895 and 973 s of ngspice CPU for 3.85 and 3.94 us of simulated time,
+and the first fixed-end run took 847 s. At tt the ramp therefore costs about
+what it did. At ff_cold it took 435 s for 2.51 us, beside ss_hot's 826 s and
+ff_hot's 836 s for 3.76 and 3.94 us.
+
+The cost follows the simulated length, so we estimate the saving from that.
+Over the five corners the ramps now simulate about 17.8 us against 19.3 us with
+the end at -6 dBm, 8 % less, with ff_hot's ramp reaching 4 dB past its P1dB.
+Once ff_hot's input P1dB moves to about -7 dBm its ramp will run about 4.6 us
+and the five about 18.4 us, against 24.3 us for the fixed end at -2 dBm that it
+would then need, 24 % less. The same holds for the model bench's ramps.
+
+The model and linearizer benches were run at tt alone (``signoff sim
+signoff/pa.toml model --corner tt --samples 0`` and the same for linearizer,
+extracted core). The model bench's ramp, on its 10 ps trapezoidal steps, ends at
+-5.66 dBm with 292 table rows. We did not run it with the fixed end on this
+build, but its figures match the fixed-end run in "Time step of the model
+bench": gain and phase errors of 0.0048 dB and 0.0413 deg, imd3_dbc -30.961
+dBc, and P1dB 16.395 against 16.396 dBm. In the linearizer bench the PA's ramp ends
+at -5.66 dBm and pa_nolin's at -6.36 dBm, each at its own compression, and
+ampm_ratio reads 0.344 (0.947 deg with the linearizer, 0.326 deg without).

@@ -171,6 +171,39 @@ test ramp-compresses-early {input P1dB below the -20 dBm span start is an error}
     fails {ramp_case early [expr {100.0 * $gainFactor}] $saturation 0.0 0.04} {*below the -20*}
 } -result ok
 
+# REACH PAST COMPRESSION
+# The lagging ramp ends at 0 dBm, about 10 dB past its input P1dB of -10.0 dBm.
+proc short_ramp {name stopDbm cycles} {
+    global workDir gainFactor saturation
+    set path [file join $workDir $name.raw]
+    synthetic::ramp $path $gainFactor $saturation -10.0 -30.0 $stopDbm $cycles 0.04
+    set raw [pameas::read_raw $path]
+    set stamps [pameas::vector $raw time]
+    set source [pameas::cycles $stamps [pameas::vector $raw v(source)] 836.5e6]
+    set output [pameas::cycles $stamps [pameas::vector $raw v(rfout)] 836.5e6]
+    set supply [pameas::cycles $stamps [pameas::vector $raw i(vpa)] 836.5e6]
+    return [pameas::ramp_figures $source $output [list [list 3.3 [dict get $supply mean]]] 50 50 -20.0]
+}
+
+test ramp-reach-known {a ramp to 0 dBm reaches 10 dB past an input P1dB of -10 dBm} -body {
+    lassign [pameas::ramp_reach $lagRamp 3.0] end reach
+    list [near $end -0.03 0.03] [near $reach [expr {-0.03 - $expectedIn}] 0.15]
+} -result {ok ok}
+
+test ramp-reach-gain-factor-two {doubling the gain lowers input P1dB 6.02 dB and lengthens the reach as much} -body {
+    set double [ramp_case reach_double [expr {2.0 * $gainFactor}] $saturation -10.0 0.04]
+    set single [lindex [pameas::ramp_reach $lagRamp 3.0] 1]
+    near [expr {[lindex [pameas::ramp_reach $double 3.0] 1] - $single}] 6.02 0.1
+} -result ok
+
+test ramp-reach-short {a ramp that ends 2 dB past input P1dB is an error, not a shorter table} -body {
+    fails {pameas::ramp_reach [short_ramp short [expr {$expectedIn + 2.0}] 440] 3.0} {*short of 3.0 dB*}
+} -result ok
+
+test ramp-reach-garbled {figures without an input P1dB are an error} -body {
+    fails {pameas::ramp_reach [dict create pin {-12.0 -11.0}] 3.0} {*p1db_in_dbm*}
+} -result ok
+
 # WORST PICK
 test worst-max-both-orders {largest wins whichever comes first} -body {
     list [pameas::worst max {ss_hot 1.7 ff_cold 1.9}] [pameas::worst max {ff_cold 1.9 ss_hot 1.7}]

@@ -135,6 +135,19 @@ proc pameas::ramp_figures {source output supplies sourceOhms loadOhms spanStart 
                 pin $pin pout $pout phase $phase]
 }
 
+# REACH PAST COMPRESSION
+# Drive of the ramp's last cycle and how far it lies past input P1dB, in dB. The
+# envelope tables need drive beyond P1dB, so a ramp that ends less than minimumDb
+# past it is an error.
+proc pameas::ramp_reach {figures minimumDb} {
+    set end [lindex [dict get $figures pin] end]
+    set reach [expr {$end - [dict get $figures p1db_in_dbm]}]
+    if {$reach < $minimumDb} {
+        error "the ramp ends at [format %.2f $end] dBm, [format %.2f $reach] dB past input P1dB, short of $minimumDb dB"
+    }
+    return [list $end $reach]
+}
+
 # PEAK OF A PER-CYCLE LIST OVER A SPAN
 proc pameas::peak {values first last} {
     return [tcl::mathfunc::max {*}[lrange $values $first $last]]
