@@ -16,6 +16,7 @@ set p1dbIn [dict get $figures p1db_in_dbm]
 set p1dbOut [dict get $figures p1db_dbm]
 puts [format "p1db_dbm = %.4f" $p1dbOut]
 puts [format "p1db_in_dbm = %.4f" $p1dbIn]
+puts [format "ramp_end_dbm = %.4f" [dict get $ramp end]]
 puts "table_rows = [llength $rows]"
 
 # CONSTANT DRIVE ON THE TRANSISTORS
