@@ -126,7 +126,7 @@ proc run_model {name samples} {
 
 # RAMP AND TABLES
 # Runs the slow input ramp on the transistors and writes the model's table.
-# Returns the table's rows and the ramp's figures.
+# Returns the table's rows, the ramp's figures and the drive at which it ended.
 proc ramp_table {} {
     global runDir corner
     set ramp [read_ramp [simulate ramp ramp_drive.spice ramp.raw]]
@@ -137,7 +137,7 @@ proc ramp_table {} {
                   [dict get $figures phase] 0 [expr {[llength [dict get $figures pin]] - 1}]]
     pameas::write_table [file join $runDir model.table] $rows \
         "AM-AM and AM-PM of the PA at corner $corner, from the slow input ramp\ninput amplitude (V, open-circuit source behind 50 ohm), load amplitude (V), phase (deg)"
-    return [dict create rows $rows figures $figures]
+    return [dict create rows $rows figures $figures end [dict get $ramp end]]
 }
 
 # TWO TONES ON THE MODEL

@@ -976,3 +976,104 @@ bench": gain and phase errors of 0.0048 dB and 0.0413 deg, imd3_dbc -30.961
 dBc, and P1dB 16.395 against 16.396 dBm. In the linearizer bench the PA's ramp ends
 at -5.66 dBm and pa_nolin's at -6.36 dBm, each at its own compression, and
 ampm_ratio reads 0.344 (0.947 deg with the linearizer, 0.326 deg without).
+
+Envelope-following main bias
+----------------------------
+
+At ff and 85 C with low supplies the fixed main bias gave an output P1dB of
+11.63 dBm (``signoff sim signoff/pa.toml ramp --corner ff_hot``, extracted
+core, before any change here). The main CS device is nearly linear at 12 mA
+there, so its mean current does not grow with the drive as it does at tt, and
+its current clips on the negative half-cycle before the stack reaches its knee.
+pa_envbias now raises the main CS gate's bias with the RF envelope, so the
+device's current grows with the drive while its quiescent point stays where it
+was.
+
+The detector (Xdetector, 24 fingers of 2 um at 0.15 um) senses the driver drain
+through a 0.4 pF coupling capacitor. That is upstream of the main gate, so the
+boost does not move what the detector sees, and the path has no loop through
+the main gate. The detector's gate mean is held at a threshold voltage that a
+reference device (Xreference) and an offset resistor (XRoffset) make from IDET,
+a 20 uA leg of the bias mirror that power-down turns off. Its mean current rises
+as the drive's peaks pass the threshold. A PMOS mirror of 1 to 11 copies that
+rise onto BIAS, the main gate's bias node under the damping resistor. BIAS sees
+the 254 ohm isolation resistor in series with the replica, so 11 uA of
+detector current raises the main gate by about 45 mV.
+
+Each size came from a constant-drive deck of our own (400 ns at each drive on
+10 ps trapezoidal steps, gain and gate mean over the last 40 cycles), run with
+``signoff sim`` on the schematic so that the kit's settings apply, and from the
+bias bench. These things went wrong on the way.
+
+- A threshold that tracked the main replica's Vgs (the reference at the main
+  stage's current density, 0.32 V of offset) boosted tt as much as ff_hot. The
+  gate rose 40 mV at tt at -10 dBm input and 49 mV at ff_hot at -8 dBm, and a
+  ramp of that design at tt (5 ps Gear, schematic) read imd3_est_dbc
+  -29.98 dBc. The reference now runs at 40 uA/um in strong inversion, where its
+  Vgs rises against the threshold voltage as the temperature rises, and the
+  offset takes 0.6 V of it. The detector's gate then sits near 0.36 V at every
+  corner, just under threshold at ff and 85 C and well under it at -40 C, and
+  the same drives raise the gate 23 mV at tt and 45 mV at ff_hot.
+- The detector idles near threshold at ff and 85 C. Its idle current, mirrored,
+  raised the quiescent main gate by 3 to 9 mV there and the small-signal gain by
+  up to 0.6 dB. A copy of the detector without RF (Xidle) now returns its idle
+  current to the mirror node, so the mirror carries only what the drive adds.
+  The quiescent main gate at ff_hot is then within 0.3 mV of the same PA without
+  the detector.
+- With the mirror carrying nothing at idle, a rise of the detector's current
+  first had to slew the mirror node from off, and the envelope path took
+  13.7 ns at ss_hot. A 2 uA standing current from IREF (Xkeep, enabled by IDET)
+  keeps the mirror diode conducting, and an equal copy of its image (Xreturn) is
+  drawn back off BIAS.
+- The first entry point was VGM1, the replica's own node, behind a 1 kohm
+  isolation resistor. The step took 15 to 20 ns at tt. A stiffer replica and a
+  smaller resistor helped (eight replica fingers and 254 ohm gave 9.8 ns at tt
+  and 11.7 ns at ss_hot), but a mirror large enough to move VGM1 by 45 mV was
+  itself slow. BIAS has about four times the transfer resistance of VGM1, so the
+  mirror shrank from 48 outputs to 11. The main replica has twelve fingers (its
+  mirror leg 72 fingers, 720 uA), which lowers the resistance that BIAS sees.
+- A 166 ohm isolation resistor was faster but let 6.2 to 6.5 % of the gate's
+  carrier reach the replica at ff_hot, against the 5 % that the replica_ripple
+  row holds. With 254 ohm and 14.4 pF the ramps read 2.95 % at tt and 4.24 % at
+  ff_hot.
+- A short-channel PMOS mirror (l = 0.15 um) was faster, but its leakage at 85 C
+  raised the quiescent main gate by 10 mV. The mirror uses l = 0.35 um.
+- A 4 pF bypass under the damping resistor, in place of 6 pF, cut the envelope
+  path to 9.2 ns at ss_hot but raised the gain at ff_cold to 35.2 dB, past the
+  gain ceiling. The bypass stays at 6 pF.
+
+The envelope path's time constant is the bias bench's envelope_tau_ns, the
+time from a 5 uA step of current drawn from the mirror node (about half the
+detector's mean current at P1dB at ff_hot) to 63 % of the main gate's move. On
+the schematic it reads 7.9 ns at tt and 9.4 ns at ss_hot, the slowest corner
+(``signoff sim signoff/pa.toml bias``, one corner a run).
+
+The boost at tt against the same netlist with pa_envbias taken out, both ramps
+on 5 ps Gear steps on the schematic, one ``signoff sim`` run each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Without the boost
+     - With the boost
+   * - Output P1dB
+     - 16.39 dBm
+     - 17.30 dBm
+   * - PAE at P1dB
+     - 35.3 %
+     - 38.8 %
+   * - imd3_est_dbc
+     - -30.66 dBc
+     - -30.38 dBc
+   * - Main gate's rise to P1dB
+     - -0.4 mV
+     - 22.7 mV
+
+The boost costs 0.28 dB of imd3_est_dbc at tt and gains 3.5 points of PAE,
+inside the plan's 0.3 dB and 1 point. Against the landed fixed bias (1 kohm
+isolation resistor and a four-finger replica, -31.0 dBc on the schematic and
+-30.81 dBc on the extracted core in the CI run of commit 51adf75) it is 0.4 to
+0.6 dB worse, so the change of the bias network itself, not the boost, moved
+the other part. At ff_hot the same design gives 14.66 dBm of output P1dB, with
+the gate rising 47.8 mV to P1dB.
