@@ -10,7 +10,7 @@ xmain gm dm vgm1 vgm2 vgm3 vgm4 VSS pa_main
 xout dm RFOUT VDDPA VSS pa_match_out
 
 * BIAS
-xbias IREF PD VDD VDDPA VSS vgd1 vgdc vgm1 vgm2 vgm3 vgm4 vlin pa_bias
+xbias IREF PD VDD VDDPA VSS vgd1 vgdc vgm1 vgm2 vgm3 vgm4 vlin idet pa_bias
 
 * WIRE LOADS
 * RF nets run about 100 um on metal 4 and 5, bias nets about 200 um on metal 2.
@@ -27,4 +27,5 @@ cwvgm2 vgm2 VSS 10f
 cwvgm3 vgm3 VSS 10f
 cwvgm4 vgm4 VSS 10f
 cwvlin vlin VSS 10f
+cwidet idet VSS 10f
 .ends pa_nolin
