@@ -6,43 +6,49 @@
 * takes 0.6 V off it. The detector's gate then sits near 0.36 V at every corner,
 * just under threshold at ff and 85 C and well under it at -40 C, so the boost is
 * strongest where the main stage lacks expansion.
-XRoffset IDET threshold VSS sky130_fd_pr__res_high_po w=0.69 l=64 $ 31 kohm, 0.6 V at 20 uA
+XRoffset IDET threshold VSS sky130_fd_pr__res_high_po w=0.69 l=70 $ 34 kohm, 0.67 V at 20 uA
 Xreference threshold IDET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ 40 uA/um at 20 uA
 
 * DETECTOR
 * Fed from the driver drain, upstream of the main gate, so its output does not
 * move what it senses.
-XCcouple SENSE detector_gate sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, five times the detector gate
+XCcouple SENSE detector_gate sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2 $ 0.66 pF, five times the detector gate
 XRbias threshold detector_gate VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kohm, holds the gate's mean at the threshold
-Xdetector mirror detector_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=24 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ a few uA mean at P1dB drive
+Xdetector detector_drain detector_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=42 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 8 uA mean at P1dB drive at ff_hot
+* The cascode keeps the detector's 84 um of drain off the mirror node. Its gate
+* on IDET also turns the detector off in power-down.
+Xcascode mirror IDET detector_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ small drain, passes the detector's peaks
 
 * IDLE CANCELLATION
 * A copy of the detector without RF feeds its idle current back into the mirror
 * node, so the mirror carries only what the drive adds. At ff and 85 C the detector
 * idles near threshold and would otherwise raise the quiescent point.
-Xidle idle_mirror threshold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=24 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the detector's copy
+Xidle idle_drain threshold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=42 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the detector's copy
+Xidle_cascode idle_mirror IDET idle_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ the cascode's copy
 Xidle_diode idle_mirror idle_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one unit
 Xidle_out mirror idle_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one unit, 1:1
 
 * BOOST MIRROR
 Xmirror_diode mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one unit, small so the node's pole stays near 1 ns
-Xmirror_out BOOST mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 m=11 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 11 units, about 40 mV on the main gate at P1dB at ff_hot
+Xmirror_out BOOST mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 m=14 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 14 units, about 40 mV on the main gate at P1dB at ff_hot
 
 * STANDING CURRENT
-* A 2 uA standing current from IREF keeps the mirror diode conducting, so a rise
+* A 4 uA standing current from IREF keeps the mirror diode conducting, so a rise
 * of the detector's current does not first have to slew the mirror node from off.
 * It is enabled by IDET, which power-down removes.
-Xkeep keep IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 uA, a fifth of an IREF reference finger
+Xkeep keep IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 uA, two fifths of an IREF reference finger
 Xkeep_enable mirror IDET keep VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ on while IDET flows
 
 * STANDING CURRENT RETURN
 * The mirror copies the standing current onto BOOST, so an equal copy is drawn
 * back off BOOST and the main gate's quiescent point is unchanged.
-Xreturn return IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=11 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ eleven times Xkeep, as the mirror
-Xreturn_enable BOOST IDET return VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=11 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ eleven times Xkeep_enable
+Xreturn return IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=14 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ fourteen times Xkeep, as the mirror
+Xreturn_enable BOOST IDET return VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=14 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ fourteen times Xkeep_enable
 
 * WIRE LOADS
 Cwire_gate detector_gate VSS 5f
+Cwire_drain detector_drain VSS 2f
+Cwire_idle_drain idle_drain VSS 2f
 Cwire_mirror mirror VSS 5f
 Cwire_idle idle_mirror VSS 5f
 Cwire_threshold threshold VSS 5f
