@@ -12,27 +12,45 @@ set driver_replica_fingers 4
 set main_base_fingers 3
 set driver_base_fingers 1
 set lin_replica_fingers 20
+set detector_fingers 2          ;# IDET leg, at the main mirror's finger
+set lin_switch_fingers 1
+set driver_head_fingers 8
+set driver_foot_fingers 4
+set foot_cut_fingers 8          ;# main ladder switches, w 5 at the foot and w 10 above
+set middle_cut_fingers 16
+set upper_cut_fingers 10
+set head_cut_fingers 10
+set hold_units 7                ;# each 250 kohm segment of the stack's hold ladder
+set driver_hold_units 14        ;# each 500 kohm half of the cascode's hold divider
 
 # FINGER TYPES
-# kind w l pitch
-set finger(nmirror) {nfet 10 2 3.0}
-set finger(pmirror) {pfet 4 1 2.0}
-set finger(ncs) {nfet 5 0.15 1.1}
-set finger(nclamp) {nfet 1 0.15 1.1}
-set finger(pswitch) {pfet 5 0.15 1.1}
-set finger(plinear) {pfet 5 0.5 1.5}
+# device w l pitch
+set finger(nmirror) {nfet_01v8 10 2 3.0}
+set finger(pmirror) {pfet_01v8 4 1 2.0}
+set finger(ncs) {nfet_01v8 5 0.15 1.1}
+set finger(nclamp) {nfet_01v8 1 0.15 1.1}
+set finger(pswitch) {pfet_01v8 5 0.15 1.1}
+set finger(plinear) {pfet_01v8 5 0.5 1.5}
+set finger(ncut) {nfet_g5v0d10v5 5 0.5 1.6}
+set finger(nshift) {nfet_g5v0d10v5 2 0.5 1.6}
+set finger(ninverter) {nfet_g5v0d10v5 1 0.5 1.6}
+set finger(pcut) {pfet_g5v0d10v5 10 0.5 1.6}
+set finger(ppullup) {pfet_g5v0d10v5 0.42 4 5.6}
+set finger(pinverter) {pfet_g5v0d10v5 2 0.5 1.6}
+set finger(pdriver) {pfet_g5v0d10v5 4 0.5 1.6}
 
 # LADDER RESISTORS
 # w l
-set resistor(main1) {1.41 18.60}
-set resistor(main2) {1.41 18.66}
-set resistor(main3) {1.41 18.66}
-set resistor(main4) {5.73 4.38}
+set resistor(main1) {1.41 18.77}
+set resistor(main2) {1.41 18.45}
+set resistor(main3) {1.41 18.44}
+set resistor(main4) {5.73 3.11}
 set resistor(driver1) {1.41 24.77}
-set resistor(driver2) {5.73 4.78}
+set resistor(driver2) {5.73 3.22}
+set resistor(hold) {0.35 34.93}
 
 # The generator puts the gate center this far above the cell origin, and the
-# center of the bottom gate contact this far below the gate.
+# center of the bottom gate contact this far below the gate, for both oxides.
 set gate_offset(nfet) 0.155
 set gate_offset(pfet) 0.18
 set contact_drop(nfet) 0.275
@@ -55,6 +73,12 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc via2 {x y} {
     rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -72,11 +96,11 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [grid $x]um [grid $y]um
 }
 
-proc device_cell {kind w l} {
+proc device_cell {device w l} {
     global device_cells
-    set key "$kind $w $l"
+    set key "$device $w $l"
     if {![info exists device_cells($key)]} {
-        set device_cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_01v8 \
+        set device_cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$device \
             w $w l $l nf 1 m 1 guard 0 topc 0 botc 1]
     }
     return $device_cells($key)
@@ -126,14 +150,16 @@ proc interleave {counts} {
 # ROW OF SINGLE FINGERS
 # Every finger has its gate contact below and its source and drain straps
 # going up to the row's buses. Each run of fingers on one gate net shares a
-# metal-1 bar with one tap up to that net's bus on metal 3.
-proc draw_row {x0 yb fingers buses} {
+# metal-1 bar with one tap up to that net's bus on metal 3. A gap may carry
+# its width. Fingers of unequal width line up at the bottom, or at the top so
+# that the narrow ones keep short straps.
+proc draw_row {x0 yb fingers buses {align bottom}} {
     global finger gate_offset contact_drop bus_pitch bus_level row_extent
 
     set top 0
     foreach f $fingers {
-        if {$f eq "gap"} continue
-        lassign $finger([lindex $f 0]) kind w
+        if {[lindex $f 0] eq "gap"} continue
+        lassign $finger([lindex $f 0]) device w
         set top [expr {max($top, $w)}]
     }
     set i 0
@@ -146,25 +172,27 @@ proc draw_row {x0 yb fingers buses} {
     set segments {}
     set segment {}
     foreach f $fingers {
-        if {$f eq "gap"} {
-            set x [expr {$x + 0.6}]
+        if {[lindex $f 0] eq "gap"} {
+            set x [expr {$x + ([llength $f] > 1 ? [lindex $f 1] : 0.6)}]
             if {[llength $segment]} { lappend segments $segment }
             set segment {}
             continue
         }
         lassign $f type left right gate
-        lassign $finger($type) kind w l pitch
+        lassign $finger($type) device w l pitch
+        set kind [string range $device 0 3]
         set xc [expr {$x + $pitch / 2.0}]
         set x [expr {$x + $pitch}]
-        place [device_cell $kind $w $l] $xc [expr {$yb + $w / 2.0 - $gate_offset($kind)}]
+        set bottom [expr {$align eq "top" ? $yb + $top - $w : $yb}]
+        place [device_cell $device $w $l] $xc [expr {$bottom + $w / 2.0 - $gate_offset($kind)}]
 
         set strip [expr {$l / 2.0 + 0.145}]
         foreach sx [list [expr {$xc - $strip}] [expr {$xc + $strip}]] net [list $left $right] {
-            rect m1 [expr {$sx - 0.115}] [expr {$yb + $w - 0.1}] [expr {$sx + 0.115}] $y($net)
+            rect m1 [expr {$sx - 0.115}] [expr {$bottom + $w - 0.1}] [expr {$sx + 0.115}] $y($net)
             via1 $sx $y($net)
         }
 
-        set contact_y [expr {$yb - $contact_drop($kind)}]
+        set contact_y [expr {$bottom - $contact_drop($kind)}]
         set half_pad [expr {max($l / 2.0 - 0.02, 0.145)}]
         if {[llength $segment] && [lindex $segment 0] ne $gate} {
             lappend segments $segment
@@ -249,31 +277,45 @@ foreach type [array names finger] { device_cell {*}[lrange $finger($type) 0 2] }
 foreach name [array names resistor] { resistor_cell $name }
 load pa_bias
 # Quiet nets keep the two CS gate bias nets, and the two mirror legs, apart.
-set risers {IREF pmos_gate VLIN VSS VGM1 main_leg VDD driver_leg VGD1 PD}
+set risers {IREF pmos_gate VLIN VSS VGM1 main_leg VDD driver_leg VGD1 PD transfer_gate lin_gate
+    enable pd_shift enable_pa pd_pa IDET VDDPA}
 foreach net $risers { set riser($net) [expr {0.5 + [lsearch $risers $net] * $riser_pitch}] }
 set margin [expr {[llength $risers] * $riser_pitch}]
 set ring_x [expr {$margin + 1.0}]
 set row_x [expr {$ring_x + 1.5}]
 
 # NMOS MIRROR ROW
+# The transfer leg and the sink have gates of their own, switched from IREF.
 set nfet_order [interleave [list IREF $reference_fingers pmos_gate $transfer_fingers VLIN $lin_sink_fingers]]
+array set mirror_gate {IREF IREF pmos_gate transfer_gate VLIN lin_gate}
 set fingers [list {nmirror VSS VSS VSS}]
-foreach drain $nfet_order { lappend fingers [list nmirror $drain VSS IREF] }
+foreach drain $nfet_order { lappend fingers [list nmirror $drain VSS $mirror_gate($drain)] }
 lappend fingers {nmirror VSS VSS VSS}
-set levels [draw_row $row_x 2.0 $fingers {VSS IREF pmos_gate VLIN}]
+set levels [draw_row $row_x 2.0 $fingers {VSS IREF transfer_gate lin_gate pmos_gate VLIN}]
 draw_buses $levels 0 [lindex $row_extent 2]
 set nmirror_extent $row_extent
 
-# CS REPLICAS, LADDER BASES AND CLAMPS
+# CS REPLICAS, LADDER BASES, CLAMPS AND NMOS SWITCHES
+# The thick-oxide switches and inverters sit at the end of the row, apart from
+# the thin-oxide fingers.
 set fingers {}
-foreach {count drain} [list $main_replica_fingers VGM1 $driver_replica_fingers VGD1 \
-        $main_base_fingers main_base $driver_base_fingers driver_base] {
-    for {set i 0} {$i < $count} {incr i} { lappend fingers [list ncs $drain VSS $drain] }
+foreach {count drain source} [list $main_replica_fingers VGM1 VSS $driver_replica_fingers VGD1 VSS \
+        $main_base_fingers main_base VSS $driver_base_fingers driver_base driver_foot] {
+    for {set i 0} {$i < $count} {incr i} { lappend fingers [list ncs $drain $source $drain] }
     lappend fingers gap
 }
-lappend fingers {nclamp VGM1 VSS PD} {nclamp VGD1 VSS PD}
+lappend fingers {nclamp VGM1 VSS PD} {nclamp VGD1 VSS PD} {nclamp enable VSS PD} \
+    {nclamp transfer_gate VSS PD} {nclamp lin_gate VSS PD} gap
+for {set i 0} {$i < $driver_foot_fingers} {incr i} { lappend fingers {ncs driver_foot VSS enable} }
+lappend fingers {ncs IREF transfer_gate enable}
+for {set i 0} {$i < $lin_switch_fingers} {incr i} { lappend fingers {ncs IREF lin_gate enable} }
+lappend fingers {gap 2.0}
+lappend fingers {nshift pd_shift VSS enable} {ninverter enable_pa VSS pd_shift} {nshift pd_pa VSS enable_pa}
+for {set i 0} {$i < $foot_cut_fingers} {incr i} { lappend fingers {ncut main_base main_low enable_pa} }
 set y_small [expr {[lindex $nmirror_extent 3] + 2.5}]
-set levels [draw_row $row_x $y_small $fingers {VGM1 VSS VGD1 PD main_base driver_base}]
+set small_nets {VGM1 VSS VGD1 PD enable IREF transfer_gate lin_gate pd_shift enable_pa pd_pa
+    driver_foot main_base main_low driver_base}
+set levels [draw_row $row_x $y_small $fingers $small_nets]
 set small_extent $row_extent
 array set small_bus $levels
 
@@ -297,34 +339,148 @@ set ladder_right [expr {$x - 2.5}]
 set ladder_top $driver_top
 
 jumper main1 1 main2 1 VGM2
-jumper main2 0 main3 0 VGM3
-jumper main3 1 main4 1 VGM4
 jumper driver1 1 driver2 1 VGDC
-set vddpa_y [lindex $ends(main4) 0]
-rect m1 [expr {$resistor_x(main4) - 0.5}] [expr {$vddpa_y - 0.3}] [expr {$resistor_x(main4) + 0.5}] [expr {$vddpa_y + 0.3}]
-label_port VDDPA m1 $resistor_x(main4) $vddpa_y
+foreach {name end net} {main3 0 VGM3 main4 1 VGM4} {
+    set y [lindex $ends($name) $end]
+    rect m1 [expr {$resistor_x($name) - 0.5}] [expr {$y - 0.3}] [expr {$resistor_x($name) + 0.5}] [expr {$y + 0.3}]
+    label_port $net m1 $resistor_x($name) $y
+}
 
-# Ladder bottoms reach their base devices on the two top buses of the small row.
-draw_buses [list VSS $small_bus(VSS) PD $small_bus(PD) VGM1 $small_bus(VGM1) VGD1 $small_bus(VGD1)] 0 [lindex $small_extent 2]
-foreach {net name} {main_base main1 driver_base driver1} {
+# Ladder bottoms reach the foot switch and the driver base on the two top buses of
+# the small row. The driver base's bus crosses the main ladder on metal 3, over
+# the main ladder's own risers to its tracks.
+draw_buses [list VSS $small_bus(VSS) PD $small_bus(PD) VGM1 $small_bus(VGM1) VGD1 $small_bus(VGD1) \
+    enable $small_bus(enable) IREF $small_bus(IREF) transfer_gate $small_bus(transfer_gate) \
+    lin_gate $small_bus(lin_gate) pd_shift $small_bus(pd_shift) \
+    enable_pa $small_bus(enable_pa) pd_pa $small_bus(pd_pa)] 0 [lindex $small_extent 2]
+draw_buses [list driver_foot $small_bus(driver_foot) main_base $small_bus(main_base)] \
+    [lindex $small_extent 0] [lindex $small_extent 2]
+foreach {net name} {main_low main1 driver_base driver1} {
     set x $resistor_x($name)
     set y_end [lindex $ends($name) 0]
-    draw_buses [list $net $small_bus($net)] [lindex $small_extent 0] [expr {$x + 0.25}]
-    rect m2 [expr {$x - 0.25}] $y_end [expr {$x + 0.25}] $small_bus($net)
+    set y $small_bus($net)
+    if {$net eq "main_low"} {
+        draw_buses [list $net $y] [lindex $small_extent 0] [expr {$x + 0.25}]
+    } else {
+        set west [expr {[lindex $small_extent 2] - 0.5}]
+        draw_buses [list $net $y] [lindex $small_extent 0] [lindex $small_extent 2]
+        via2 $west $y
+        rect m3 [expr {$west - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        via2 $x $y
+    }
+    rect m2 [expr {$x - 0.25}] $y_end [expr {$x + 0.25}] $y
     via1 $x $y_end
 }
 
+# HOLD LADDERS
+# Units of equal length, side by side and joined end to end on metal 1. The
+# stack's ladder runs from VSS through VGM2, VGM3 and VGM4 to VDDPA, and the
+# cascode's divider from VSS through VGDC to VDD.
+set hold_x0 [expr {max([lindex $nmirror_extent 2], $ladder_right) + 4.5}]
+set hold_pitch 1.2
+set stack_units [expr {4 * $hold_units}]
+set hold_count [expr {$stack_units + 2 * $driver_hold_units}]
+for {set k 0} {$k < $hold_count} {incr k} {
+    set hx($k) [expr {$hold_x0 + $k * $hold_pitch}]
+    lassign [draw_resistor hold $hx($k) 3.0] hold_bottom hold_top
+}
+foreach {first last} [list 0 [expr {$stack_units - 1}] $stack_units [expr {$hold_count - 1}]] {
+    for {set k $first} {$k < $last} {incr k} {
+        set y [expr {($k - $first) % 2 ? $hold_bottom : $hold_top}]
+        rect m1 [expr {$hx($k) - 0.15}] [expr {$y - 0.3}] [expr {$hx([expr {$k + 1}]) + 0.15}] [expr {$y + 0.3}]
+    }
+}
+set hold_right [expr {$hx([expr {$hold_count - 1}]) + 0.5}]
+proc hold_tap {k} {
+    global hx hold_pitch
+    return [expr {$hx($k) + $hold_pitch / 2.0}]
+}
+foreach k [list 0 $stack_units] {
+    rect m1 [expr {$hx($k) - 0.15}] 0.0 [expr {$hx($k) + 0.15}] $hold_bottom
+    mcon $hx($k) 0.0
+}
+
+# TRACKS
+# Metal 3 runs east above the ladders to the hold ladders and to the metal 4
+# risers that climb to the PMOS switches. Each ladder end reaches its track on
+# metal 2.
+set track_y0 [expr {max([lindex $ends(main3) 1], $hold_top) + 1.7}]
+set track_pitch 0.8
+set k 0
+foreach net {VGM2 main_middle VGM3 main_upper VGM4 main_head VGDC} {
+    set track($net) [expr {$track_y0 + $k * $track_pitch}]
+    incr k
+}
+set climb_x0 [expr {$ladder_right + 1.5}]
+set k 0
+foreach net {main_middle VGM3 main_upper VGM4 main_head} {
+    set climb($net) [expr {$climb_x0 + $k * $track_pitch}]
+    incr k
+}
+proc rise {x y1 y2} {
+    rect m2 [expr {$x - 0.25}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.25}] [expr {max($y1, $y2) + 0.2}]
+    via1 $x $y1
+    via2 $x $y2
+}
+proc stub {x1 x2 y} {
+    rect m1 [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.3}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.3}]
+}
+set start(VGM2) [list $resistor_x(main1) [lindex $ends(main1) 1]]
+set start(main_middle) [list $resistor_x(main2) [lindex $ends(main2) 0]]
+set start(VGM3) [list $resistor_x(main3) [lindex $ends(main3) 0]]
+set start(main_upper) [list [expr {$resistor_x(main3) + 1.5}] [lindex $ends(main3) 1]]
+stub $resistor_x(main3) [expr {$resistor_x(main3) + 1.5}] [lindex $ends(main3) 1]
+set start(VGM4) [list [expr {$resistor_x(main4) + 4.0}] [lindex $ends(main4) 1]]
+stub $resistor_x(main4) [expr {$resistor_x(main4) + 4.0}] [lindex $ends(main4) 1]
+set start(main_head) [list $resistor_x(main4) [lindex $ends(main4) 0]]
+set start(VGDC) [list $resistor_x(driver1) [lindex $ends(driver1) 1]]
+if {$hold_units > 0} {
+    set finish(VGM2) [list [hold_tap [expr {$hold_units - 1}]] $hold_top]
+    set finish(VGM3) [list [hold_tap [expr {2 * $hold_units - 1}]] $hold_bottom]
+    set finish(VGM4) [list [hold_tap [expr {3 * $hold_units - 1}]] $hold_top]
+}
+set finish(VGDC) [list [hold_tap [expr {$stack_units + $driver_hold_units - 1}]] $hold_bottom]
+foreach net {VGM2 main_middle VGM3 main_upper VGM4 main_head VGDC} {
+    if {![info exists climb($net)] && ![info exists finish($net)]} continue
+    lassign $start($net) x y
+    rise $x $y $track($net)
+    set east [expr {[info exists climb($net)] ? $climb($net) : 0}]
+    if {[info exists finish($net)]} {
+        lassign $finish($net) sx sy
+        rise $sx $sy $track($net)
+        set east [expr {max($east, $sx)}]
+    }
+    rect m3 [expr {$x - 0.2}] [expr {$track($net) - 0.15}] [expr {$east + 0.2}] [expr {$track($net) + 0.15}]
+}
+set tracks_top [expr {$track(VGDC) + 0.5}]
+
 # SUBSTRATE RING
-set block_top [expr {max([lindex $small_extent 3], $ladder_top + 1.0) + 1.5}]
-set block_right [expr {max([lindex $nmirror_extent 2], $ladder_right) + 1.5}]
+set block_top [expr {max([lindex $small_extent 3], $ladder_top + 1.0, $tracks_top) + 1.5}]
+set block_right [expr {max([lindex $nmirror_extent 2], $ladder_right, $hold_right) + 1.5}]
 draw_ring $ring_x 0.0 $block_right $block_top psd psc
-tap_strip $ring_x $block_right [expr {[lindex $nmirror_extent 3] + 1.0}] psd psc
+tap_strip $ring_x [expr {$hold_x0 - 1.0}] [expr {[lindex $nmirror_extent 3] + 1.0}] psd psc
+# The switch row's VSS bus lies over the wells and stays off this ring.
 foreach y $bus_level(VSS) {
+    if {$y > $block_top} continue
     mcon $ring_x $y
     via1 $ring_x $y
 }
 
-# PMOS SWITCHES AND LINEARIZER REPLICA
+# PMOS SWITCHES, RELEASES, LINEARIZER REPLICA AND VDDPA SWITCHES
+# The thin-oxide fingers sit in the VDD well, and the thick-oxide ones in a well
+# of their own on VDDPA, east of it.
+proc row_width {fingers} {
+    global finger
+    set width 0
+    foreach f $fingers {
+        if {[lindex $f 0] eq "gap"} {
+            set width [expr {$width + ([llength $f] > 1 ? [lindex $f 1] : 0.6)}]
+        } else {
+            set width [expr {$width + [lindex $finger([lindex $f 0]) 3]}]
+        }
+    }
+    return $width
+}
 set nwell_bottom [expr {$block_top + 2.0}]
 set ring_bottom [expr {$nwell_bottom + 1.0}]
 set fingers {}
@@ -332,26 +488,74 @@ for {set i 0} {$i < $switch_fingers} {incr i} { lappend fingers {pswitch main_le
 for {set i 0} {$i < $switch_fingers} {incr i} { lappend fingers {pswitch driver_leg VGD1 PD} }
 lappend fingers gap
 for {set i 0} {$i < $lin_replica_fingers} {incr i} { lappend fingers {plinear VLIN VDD VLIN} }
-set levels [draw_row $row_x [expr {$ring_bottom + 2.0}] $fingers {VGM1 main_leg VDD driver_leg VGD1 PD VLIN}]
+lappend fingers {pswitch VLIN VDD enable} gap {pswitch pmos_gate VDD enable} {pswitch enable VDD PD}
+for {set i 0} {$i < $driver_head_fingers} {incr i} { lappend fingers {pswitch driver_head VDD PD} }
+for {set i 0} {$i < $detector_fingers} {incr i} { lappend fingers {pmirror IDET VDD pmos_gate} }
+set thin_right [expr {$row_x + [row_width $fingers]}]
+set pfet_count [expr {$pmos_diode_fingers + $main_mirror_fingers + $driver_mirror_fingers}]
+set per_row [expr {int(ceil(double($pfet_count) / $pmos_rows))}]
+set pmirror_right [expr {$row_x + ($per_row + 2) * [lindex $finger(pmirror) 3]}]
+set head_x $resistor_x(driver2)
+set well_right [expr {max($pmirror_right, $thin_right, $head_x + 1.0) + 1.5}]
+set thick_ring_x [expr {$well_right + 5.0}]
+set thick_row_x [expr {$thick_ring_x + 1.5}]
+lappend fingers [list gap [expr {$thick_row_x - $thin_right}]]
+for {set i 0} {$i < $head_cut_fingers} {incr i} { lappend fingers {pcut main_head VDDPA pd_pa} }
+for {set i 0} {$i < $upper_cut_fingers} {incr i} { lappend fingers {pcut main_upper VGM4 pd_pa} }
+for {set i 0} {$i < $middle_cut_fingers} {incr i} { lappend fingers {pcut main_middle VGM3 pd_pa} }
+lappend fingers gap {ppullup pd_shift VDDPA VSS} {pinverter enable_pa VDDPA pd_shift} {pdriver pd_pa VDDPA enable_pa}
+# An empty slot keeps VLIN's bus away from the next one.
+set thin_nets {VGM1 main_leg VDD driver_leg VGD1 PD VLIN driver_head enable pmos_gate IDET}
+set slots [linsert $thin_nets [expr {[lsearch $thin_nets VLIN] + 1}] {}]
+set thick_nets {VDDPA main_head VGM4 main_upper VGM3 main_middle pd_pa pd_shift enable_pa VSS}
+set levels [draw_row $row_x [expr {$ring_bottom + 2.0}] $fingers [concat $slots $thick_nets] top]
 array set switch_bus $levels
 set switch_extent $row_extent
+set thick_right [expr {[lindex $switch_extent 2] + 1.5}]
+# VLIN's bus stops at its release finger, because its capacitance reaches the
+# driver gate through MP's 300 ohm and moves S11.
+set vlin_last [lsearch -exact $fingers {pswitch VLIN VDD enable}]
+set vlin_right [expr {$row_x + [row_width [lrange $fingers 0 $vlin_last]]}]
+foreach net $thin_nets {
+    set east [expr {$net eq "VLIN" ? $vlin_right : max($thin_right, $head_x + 0.3)}]
+    draw_buses [list $net $switch_bus($net)] 0 $east
+}
+draw_buses [list VDD $switch_bus(VDD)] 0 [expr {$hx([expr {$hold_count - 1}]) + 0.3}]
+foreach net {VDDPA pd_pa pd_shift enable_pa VSS} {
+    draw_buses [list $net $switch_bus($net)] 0 [lindex $switch_extent 2]
+}
+foreach net {main_head VGM4 main_upper VGM3 main_middle} {
+    draw_buses [list $net $switch_bus($net)] [expr {$climb($net) - 0.3}] [lindex $switch_extent 2]
+}
 
-# VDD reaches the driver ladder head on metal 3.
-set head_x $resistor_x(driver2)
-set head_y [lindex $ends(driver2) 0]
-draw_buses $levels 0 [expr {max([lindex $switch_extent 2], $head_x + 0.3)}]
-via1 $head_x $head_y
-via2 $head_x $head_y
-rect m3 [expr {$head_x - 0.2}] [expr {$head_y - 0.2}] [expr {$head_x + 0.2}] [expr {$switch_bus(VDD) + 0.2}]
-via2 $head_x $switch_bus(VDD)
+# METAL 4 RISERS
+proc climb_to {x y_low y_high} {
+    via3 $x $y_low
+    rect m4 [expr {$x - 0.2}] [expr {$y_low - 0.2}] [expr {$x + 0.2}] [expr {$y_high + 0.2}]
+    via3 $x $y_high
+    via2 $x $y_high
+}
+foreach net {main_middle VGM3 main_upper VGM4 main_head} {
+    climb_to $climb($net) $track($net) $switch_bus($net)
+}
+
+# The driver ladder's head switch, VDD and VDDPA reach their resistor ends on metal 4.
+# The head switch's climb starts below the driver ladder's head, clear of the tracks.
+set head_y [expr {[lindex $ends(driver2) 0] - 1.1}]
+rect m1 [expr {$head_x - 0.3}] [expr {$head_y - 0.3}] [expr {$head_x + 0.3}] [lindex $ends(driver2) 0]
+set climbs [list $head_x $head_y driver_head $hx([expr {$hold_count - 1}]) $hold_bottom VDD]
+if {$hold_units > 0} { lappend climbs $hx([expr {$stack_units - 1}]) $hold_bottom VDDPA }
+foreach {x y net} $climbs {
+    via1 $x $y
+    via2 $x $y
+    climb_to $x $y $switch_bus($net)
+}
 
 # PMOS MIRROR ROWS
 set pfet_order [interleave [list pmos_gate $pmos_diode_fingers main_leg $main_mirror_fingers \
     driver_leg $driver_mirror_fingers]]
-set per_row [expr {int(ceil(double([llength $pfet_order]) / $pmos_rows))}]
 set y_row [expr {[lindex $switch_extent 3] + 2.3}]
 set well_strips [list [expr {[lindex $switch_extent 3] + 0.8}]]
-set pmirror_right 0
 for {set row 0} {$row < $pmos_rows} {incr row} {
     set fingers [list {pmirror VDD VDD VDD}]
     foreach drain [lrange $pfet_order [expr {$row * $per_row}] [expr {($row + 1) * $per_row - 1}]] {
@@ -360,15 +564,13 @@ for {set row 0} {$row < $pmos_rows} {incr row} {
     lappend fingers {pmirror VDD VDD VDD}
     set levels [draw_row $row_x $y_row $fingers {main_leg VDD driver_leg pmos_gate}]
     draw_buses $levels 0 [lindex $row_extent 2]
-    set pmirror_right [expr {max($pmirror_right, [lindex $row_extent 2])}]
     lappend well_strips [expr {[lindex $row_extent 3] + 0.8}]
     set y_row [expr {[lindex $row_extent 3] + 2.3}]
 }
 set well_strips [lrange $well_strips 0 end-1]
 
-# N-WELL AND ITS RING
+# N-WELLS AND THEIR RINGS
 set well_top [expr {$y_row - 0.8}]
-set well_right [expr {max($pmirror_right, [lindex $switch_extent 2], $head_x + 1.0) + 1.5}]
 draw_ring $ring_x $ring_bottom $well_right $well_top nsd nsc
 foreach y $well_strips { tap_strip $ring_x $well_right $y nsd nsc }
 rect nwell [expr {$ring_x - 1.0}] $nwell_bottom [expr {$well_right + 1.0}] [expr {$well_top + 1.0}]
@@ -376,6 +578,11 @@ foreach y $bus_level(VDD) {
     mcon $ring_x $y
     via1 $ring_x $y
 }
+set thick_top [expr {[lindex $switch_extent 3] + 1.0}]
+draw_ring $thick_ring_x $ring_bottom $thick_right $thick_top mvnsd mvnsc
+rect nwell [expr {$thick_ring_x - 1.0}] $nwell_bottom [expr {$thick_right + 1.0}] [expr {$thick_top + 1.0}]
+mcon $thick_ring_x $switch_bus(VDDPA)
+via1 $thick_ring_x $switch_bus(VDDPA)
 
 # RISERS
 foreach net $risers {
@@ -386,7 +593,7 @@ foreach net $risers {
 }
 
 # PORTS
-foreach net {IREF PD VDD VSS VGD1 VGM1 VLIN} {
+foreach net {IREF PD VDD VSS VGD1 VGM1 VLIN IDET VDDPA} {
     label_port $net m3 $riser($net) [lindex [lsort -real $bus_level($net)] 0]
 }
 
