@@ -3,9 +3,9 @@
 * DETECTOR THRESHOLD
 * Xreference runs at four times the main stage's current density, in strong
 * inversion, so its Vgs rises with temperature above the threshold voltage. XRoffset
-* takes 0.6 V off it. The detector's gate then sits near 0.36 V at every corner,
-* just under threshold at ff and 85 C and well under it at -40 C, so the boost is
-* strongest where the main stage lacks expansion.
+* takes 0.67 V off it. The detector's gate then sits at 0.31 to 0.37 V over the
+* corners, just under threshold at ff and 85 C and well under it at -40 C, so the
+* boost is strongest where the main stage lacks expansion.
 XRoffset IDET threshold VSS sky130_fd_pr__res_high_po w=0.69 l=70 $ 34 kohm, 0.67 V at 20 uA
 Xreference threshold IDET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ 40 uA/um at 20 uA
 

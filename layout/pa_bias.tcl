@@ -3,11 +3,11 @@ set reference_fingers 5
 set transfer_fingers 2
 set lin_sink_fingers 20
 set pmos_diode_fingers 2
-set main_mirror_fingers 24
+set main_mirror_fingers 72
 set driver_mirror_fingers 50
 set pmos_rows 2                 ;# rows of the pfet array, each with its own dummies
 set switch_fingers 8            ;# each switch, w 5 a finger
-set main_replica_fingers 4
+set main_replica_fingers 12
 set driver_replica_fingers 4
 set main_base_fingers 3
 set driver_base_fingers 1
