@@ -83,7 +83,8 @@ First review
    * - R11. A ramp to +5 dBm puts about 3.4 V across MP's oxide and
        forward-biases its n-well at ff_cold.
      - minor
-     - The ramp ends at -3 dBm, about 4 dB past the highest input P1dB.
+     - Each ramp ends 4 dB of drive past its own input P1dB, and never past
+       0 dBm available.
      - ramp prints mp_vsg_peak_v. Row junction includes the n-well.
 
 Second review
@@ -213,3 +214,86 @@ figures quoted in the fixes are listed with their runs in the design notes.
        design notes).
      - The ramp prints each device's minimum Vds at P1dB beside its peak.
        Row p1db at every corner and the crossings.
+
+Third review
+------------
+
+The third review read the whole PA against the whole specification, with its
+own decks (series current probes in power-down, constant drive at ff and 85 C,
+a transistor two-tone at tt), and a reviewer with only the specification, the
+plan and the project read the plan's second phase. Its cases G1 to G11 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1. Output P1dB misses 14 dBm at ff and 85 C (11.6 dBm at 1.62/3.0 V,
+       13.3 dBm at 1.98/3.6 V), because the CS device is nearly linear at
+       12 mA there and its current clips before the stack's knee.
+     - serious
+     - ff_hot joins the locked corners. pa_envbias raises the main gate's bias
+       with the driver drain's swing, most at ff and 85 C.
+     - Row p1db at all five corners. ``make crossings`` (design notes).
+   * - G2. Power-down leaves 0.6 to 1.4 mA flowing, part of it a solver state
+       on floating stack nodes.
+     - serious
+     - PD turns off every branch it does not need. A high-value ladder holds
+       the stack. The pd bench checks VDDPA's current against its branches.
+     - pd bench: project rows pd_current (tt) and pd_vds (every corner), the
+       planted fault no_pd_ladder.
+   * - G3. The linearizer adds AM-PM (ampm_halved 0.35 to 0.40).
+     - risk
+     - VLIN and MP set last, from pa_nolin's ramp with the final bias and
+       matches.
+     - Stretch row ampm_halved, row ampm. Not done in this round (see the
+       pending list).
+   * - G4. The response is tuned 280 MHz below the carrier, and S11 meets its
+       stretch row by 0.01 dB.
+     - risk
+     - Both matches centred on 836.5 MHz.
+     - Not done in this round (see the pending list).
+   * - G5. An envelope-following bias adds memory that the memoryless model
+       cannot hold.
+     - serious
+     - The envelope path's time constant is held to 10 ns, and a transistor
+       two-tone at tt is held against the model.
+     - Bias bench envelope_tau_ns (project row envelope_tau, every corner).
+       twotone bench (project row twotone, tt).
+   * - G6. The whole run is longer than the aim.
+     - risk
+     - Each ramp ends 4 dB past its own input P1dB. The twotone bench runs at
+       tt only, on 10 ps trapezoidal steps.
+     - The time of the whole clean-clone run, in the README.
+   * - G7. The envelope path cannot reach 10 ns at the replica's node, and the
+       gate_shift row would no longer see a replica that rectifies.
+     - serious
+     - The boost enters at the main gate's bias node, behind a 254 ohm
+       isolation resistor and a twelve-finger replica. gate_shift now holds
+       the driver gate's mean, and replica_ripple the carrier at VGM1.
+     - Project rows envelope_tau, gate_shift and replica_ripple at every
+       corner.
+   * - G8. A detector on the main gate makes a positive loop.
+     - serious
+     - The detector senses the driver drain, upstream of the main gate.
+     - The ramp at every corner (row p1db), the twotone row.
+   * - G9. A boost strong enough for ff_hot breaks IMD3 at tt.
+     - serious
+     - The detector's threshold voltage is nearly constant over temperature,
+       so it lies just under threshold at 85 C and well under it at -40 C.
+     - Ramps at tt with and without the boost (design notes). Rows imd3,
+       twotone, vds_peak at ff_cold.
+   * - G10. The hold ladder cannot hold the stack while the active ladder still
+       joins its taps, and VDD may be absent.
+     - serious
+     - A 3.6 V switch in each active-ladder resistor, the foot diode
+       unswitched. VDD at 0 means power-down.
+     - pd bench at every corner, with VDD at 0 and VDDPA at 3.6 V.
+   * - G11. The second phase breaks the CPU budget.
+     - risk
+     - Ramps end at their own P1dB plus 4 dB. The twotone bench at tt on
+       10 ps steps.
+     - The CPU time of the whole clean-clone run, in the README.
