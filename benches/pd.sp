@@ -48,8 +48,8 @@ set num_threads=1
 
 * DIODE SERIES RESISTANCE
 * The kit's p-well diodes carry about an ohm in series with their 0.75 pF, a
-* 0.7 ps mode. Trapezoidal steps lock into a 4 to 16 ps cycle around it and
-* Gear's steps collapse, so no run passed 100 ns in minutes. Without it the stack
+* 0.7 ps mode. Trapezoidal steps lock into a 4 to 16 ps cycle around it, so a
+* microsecond costs minutes, and Gear's steps collapse. Without it the stack
 * settles in seconds of simulated time, and the nanoamperes that the diodes
 * carry drop nothing across it.
 altermod @x1.xmain.xdwell1:diodeint[rs]=0

@@ -36,7 +36,7 @@ Xenable_p enable PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 p
 * The pull-up holds pd_shift at VDDPA whenever enable is low, and enable is low
 * whenever VDD is absent, so the main ladder's switches are open then too.
 Xshift_pullup pd_shift VSS VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ 8 uA when active, none in power-down, and quick at power-up
-Xshift_pulldown pd_shift enable VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds pd_shift within 5 mV of VSS at ss_cold
+Xshift_pulldown pd_shift enable VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds pd_shift within 20 mV of VSS against the pull-up
 Xenable_pa_n enable_pa pd_shift VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the foot switch
 Xenable_pa_p enable_pa pd_shift VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives the foot switch
 Xpd_pa_n pd_pa enable_pa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives the three PMOS switches

@@ -730,7 +730,174 @@ those nodes carries more, yet taking the four p-well diodes out of the
 schematic removes the stack current. A stand-alone deck of the four devices
 and four diodes with the same gate voltages reproduces 0.3 to 0.4 mA, and
 adding sources at XM2's terminals stops its operating point from converging.
-We did not find where the current leaves the stack, and it may be an artefact
-of the floating stack nodes in the simulator. It stays an open point against
-the plan's budget, and the datasheet quotes the simulated figures as such. The
-VDD part, about 0.4 mA, was not broken down.
+
+We have since found the cause: the stack current is a state of the solver, not
+a current. The kit's p-well diodes carry about an ohm in series with their
+0.75 pF, a mode of 0.7 ps, and at 10 ps steps the trapezoidal rule rings on it
+and rectifies the ringing into a DC current through the stack. A scratch run of
+the function deck at ss_hot to 300 ns (the run folder of ``signoff sim
+signoff/pa.toml function --corner ss_hot --samples 0`` at commit f3b0f1c,
+extracted bias, with the four p-well diodes' series resistance set to zero by
+``altermod``) reads 3.2 uA from VDDPA from 200 to 290 ns, where the unchanged
+deck reads 370 uA. The VDD part was the MP replica, the driver ladder and the
+transfer leg, which the review's probes found at 204, 106 and 20 uA at ss_hot.
+The next section deals with both.
+
+Power-down
+----------
+
+PD now turns off every branch that power-down does not need, and the pd bench
+measures what is left once every node has settled. The figures below come from
+``signoff sim signoff/pa.toml pd --corner CORNER --samples 0`` at commit
+f3b0f1c, with the drawn bias extracted, unless a line says otherwise.
+
+What each switch does:
+
+- We switch the transfer leg and the MP replica's sink at their gates. A pass
+  NMOS from IREF, gated by the VDD-domain enable (PD inverted), feeds each
+  gate, and a clamp pulls it to VSS when PD is high. Release PMOS pull the PMOS
+  mirror's gate and VLIN to VDD, so every mirror leg (main, driver, IDET) and
+  the MP replica are off. The reference diode stays on IREF. A first cut put
+  the switches in the two legs' drains instead. The sink's switch dropped
+  about 15 mV (77 ohm at 200 uA), moved VLIN 0.3 mV and, with its capacitance
+  on VLIN, moved S11 from -10.008 to -9.989 dB at tt (sparam, extracted). VLIN
+  reaches the driver gate through MP's 300 ohm, so its capacitance is part of
+  the input match.
+- The main ladder is opened in each of its four resistors by thick-oxide
+  switches on VDDPA: an NMOS of 40 um at the foot (its gate at the VDDPA
+  enable, 2.5 V above its source), and PMOS of 160, 100 and 100 um at VGM3, at
+  VGM4 and at the head (their gates at the VDDPA power-down). A scratch
+  operating point at tt, with each switch at its tap's voltage, gives 71, 66,
+  69 and 67 ohm. We trimmed the resistors at tt for these and for the hold
+  ladder's load, so that the quiescent bench at tt reads 0.8226, 0.8239, 0.8239
+  and 0.8236 V across the four stacked devices against 0.8224, 0.8238, 0.8242
+  and 0.8236 V before (extracted). The foot diode is not switched.
+- The driver ladder is cut at both ends, by a thin-oxide PMOS at its head
+  (82 ohm, its head resistor shortened to match) and an NMOS under its base
+  device (38 ohm). A divider of 2 x 500 kohm then holds VGDC at half of VDD.
+  Cut at its head alone, VGDC would drain to the base and the cascode take all
+  of VDD, 1.98 V at ff_cold; cut at its foot alone, VGDC would sit at VDD and
+  the CS device take it.
+- A hold ladder of 4 x 250 kohm res_high_po from VDDPA sets VGM4, VGM3 and VGM2
+  at three quarters, a half and a quarter of VDDPA. With XM1 off, each stack
+  node settles just below the gate above it, so each device takes about a
+  quarter of VDDPA. The ladder stays connected in active mode, 3.3 uA at 3.3 V.
+
+The level shifter: a VDD-domain inverter makes the enable. A thick-oxide NMOS
+gated by it pulls the shifter node down against a thick-oxide PMOS pull-up of
+0.42 by 4 um whose gate sits at VSS, and two thick-oxide inverters make the
+VDDPA-domain enable and power-down from it. When VDD is absent the enable is
+low, the pull-up holds the shifter node at VDDPA, and the main ladder's switches
+open whatever PD says. The pull-up draws 8 uA from VDDPA when the PA is on and
+nothing but leakage in power-down. With a first pull-up 20 um long (1.6 uA)
+the node was still at 0.96 V 4 ns after the supplies had risen, in a scratch
+run at tt, and the main ladder was still on, so we shortened it.
+
+The pd bench powers up from zero with PD high, no RF and 50 ohm at both ports,
+and runs a second PA with VDD at 0, VDDPA at 3.6 V and PD low in the same
+transient. It sets the p-well diodes' series resistance to zero (see above).
+With it, trapezoidal steps lock into a 4 to 16 ps cycle, so that a microsecond
+costs about five minutes, and Gear's steps collapse. Without it the run takes
+its own steps, up to 1 ms, and 4 s of simulated time costs 4 to 8 s a corner.
+The stack nodes are held only by leakage, 0.3 pA at ss_cold, so they settle in
+about a second there. The figures are means over the last 0.4 s, and the
+largest move of any Vds from 2 s to 4 s is 1.4 mV (ff_cold, on the VDD-absent
+PA, whose CS gate is held only by its replica). IREF's own current is all that
+enters the IREF pin (50 uA and the source's 1 Mohm share), which the bench
+measures and takes from VDD's current.
+
+VDDPA's current is printed beside its branches: the stack as it leaves through
+XM1 and its junctions to VSS, and the bias's share, which is VDDPA's current
+less the output feed's, because the extracted bias's devices have no names to
+probe. A difference of more than 10 % and more than 1 nA stops the deck with an
+error and no power-down figures. The 1 nA floor is the solver's own tolerance
+(1 pA a node, and about 50 pA in the feed inductor's current at millisecond
+steps). Without it the planted fault below, where VDDPA carries 0.13 nA,
+crashed the bench instead of failing its row. The worst difference at any
+corner is 0.007 % (ss_hot).
+
+.. list-table:: Power-down, extracted bias
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - VDDPA
+     - Total
+     - Stacked Vds, XM1 to XM4
+     - Driver Vds
+     - Largest Vds, VDD absent
+   * - tt
+     - 1.80 uA
+     - 3.30 uA
+     - 5.10 uA
+     - 0.825, 0.825, 0.825, 0.826 V
+     - 0.900, 0.900 V
+     - 0.901 V
+   * - ss_hot
+     - 1.43 uA
+     - 2.64 uA
+     - 4.07 uA
+     - 0.748, 0.748, 0.748, 0.756 V
+     - 0.810, 0.810 V
+     - 0.905 V
+   * - ss_cold
+     - 1.51 uA
+     - 2.80 uA
+     - 4.32 uA
+     - 0.711, 0.722, 0.736, 0.832 V
+     - 0.810, 0.810 V
+     - 0.981 V
+   * - ff_cold
+     - 2.31 uA
+     - 4.20 uA
+     - 6.51 uA
+     - 0.895, 0.893, 0.893, 0.919 V
+     - 0.990, 0.990 V
+     - 0.919 V
+   * - ff_hot
+     - 1.92 uA
+     - 3.31 uA
+     - 5.23 uA
+     - 0.750, 0.750, 0.750, 0.751 V
+     - 0.831, 0.789 V
+     - 0.901 V
+
+The pd_current row (at most 10 uA, tt) reads 5.10 uA and the pd_vds row (at
+most 2.0 V, every corner) 0.990 V at worst, the driver at ff_cold. No Vds is
+negative, so no p-well junction is forward. With VDD absent, VDDPA draws 3.2 to
+4.2 uA, the hold ladder's current. The schematic bias at commit 1f93107 gave
+5.18, 4.13, 4.39, 6.61 and 5.31 uA, a little more than the drawn one, whose
+hold ladders are units with a head each, and the same Vds within 1 mV.
+
+Active mode, extracted, at tt: quiescent power 64.84 mW against 64.80 mW
+before (the shifter's pull-up, the hold ladder and the cascode's divider add
+9 uA from VDDPA and 2 uA from VDD); sparam gain 27.29 dB against 27.24 dB,
+k_min 135.1 against 138.6, and S11 -10.002 dB against -10.008 dB, still inside
+the stretch row. The remaining S11 shift is VLIN's wiring, 150 fF against
+135 fF before: scaling it to 135 fF in a scratch copy of the extraction gives
+-10.008 dB.
+
+The function bench (``signoff sim signoff/pa.toml function --corner CORNER
+--samples 0``, extracted) now wakes with the PMOS mirror's gate and VLIN
+starting from VDD. It gives 27.10 dB 1 us after PD falls at tt (27.04 dB
+before) and 26.08 dB at ss_hot. The slowest node is MP's gate, settled 400 ns
+after PD falls at tt and 437 ns at ss_hot (260 ns at tt before); the driver's
+bias settles at 353 and 375 ns and the main one at 155 and 165 ns. Isolation
+with PD high reads -50.5 dB at tt and -38.5 dB at ss_hot, against -59.8 dB at
+tt before, because the stacked devices are now all off in power-down rather
+than held on at their ladder taps, and the function bench reads it at 300 ns,
+before the hold ladder has settled. We did not trace how much of the ss_hot
+figure comes from the diode state that the function bench still shows there
+(370 uA from VDDPA from 200 to 290 ns). No row holds either figure.
+
+The planted fault ``tests/faults/no_pd_ladder.patch`` leaves the stack's hold
+ladder out of the schematic and the layout alike, so LVS still matches. In a
+patched copy (``make layout``, ``signoff extract signoff/core.toml pa_bias``
+and the pd bench at each corner, extracted), nothing holds the stack gates
+but switch leakage, and pd_vds reads 2.13, 3.06, 2.31, 2.33 and 3.22 V at tt,
+ss_hot, ss_cold, ff_cold and ff_hot, XM1 taking the most at the cold corners
+and tt and XM2 at the hot ones. The row fails at each.
+
+Not run for this change: the ramp, model, linearizer and twotone benches, the
+function bench at ss_cold, ff_cold and ff_hot, the crossings, the mismatch
+samples and a whole sign-off run.
