@@ -6,9 +6,12 @@ SKY130 at 836.5 MHz. A two-stack nfet_01v8 driver on the 1.8 V supply feeds a
 four-stack nfet_01v8 main stage on the 3.3 V supply. A PMOS linearizer at the
 driver gate pre-distorts the phase for both stages. A replica current-mirror
 bias, fed from a 50 uA reference, sets both common-source devices, and
-res_high_po ladders set the stack gates. The driver, linearizer and bias are
-drawn. The main stage is a schematic, and the interstage and output matches and
-the linearizer inductor are lumped parts with a Q of 15 that the application
+res_high_po ladders set the stack gates. An envelope detector on the driver
+drain raises the main gate's bias with the drive, most at ff and 85 C. In
+power-down only the reference diode, two high-value hold ladders and leakage
+draw current. The driver, linearizer and bias are drawn. The main stage and the
+envelope bias are schematics, and the interstage and output matches and the
+linearizer inductor are lumped parts with a Q of 15 that the application
 provides.
 
 Results
@@ -62,6 +65,12 @@ says what was simulated:
      - 3.6 V
      - -40 C
      - low
+   * - ff_hot
+     - ff
+     - 1.62 V
+     - 3.0 V
+     - 85 C
+     - low
 
 .. include:: results.rst
 
@@ -72,10 +81,11 @@ their fixed-seed mismatch samples at tt. The specification holds PAE,
 quiescent power and IMD3 at tt only.
 
 P1dB, AM-PM and PAE come from one transient whose input rises 0.4 dB every
-100 ns from -21 to -6 dBm available. AM-PM is the peak-to-peak output phase from
--20 dBm input up to input P1dB. IMD3 is taken on the model with two tones 4 MHz
-apart, each 6 dB below the output P1dB. The model is memoryless, so the figure
-leaves out any asymmetry that the bias network's memory would add.
+100 ns from -21 dBm available until 4 dB past that corner's own input P1dB.
+AM-PM is the peak-to-peak output phase from -20 dBm input up to input P1dB.
+IMD3 is taken on the model with two tones 4 MHz apart, each 6 dB below the
+output P1dB. The model is memoryless, so the twotone bench holds it at tt
+against a two-tone on the transistors, where the envelope bias's memory shows.
 
 The benches print more than the rows hold. From the same run:
 
@@ -359,7 +369,8 @@ bench does, and ``model/pa_envelope_tb.sv`` is its self-checking testbench.
 Icarus 13 builds both with ``iverilog -g2012``.
 
 The model bench writes one table a corner, ``model.table`` in its run folder,
-from its own ramp on the extracted core, 286 rows from -21 to -6 dBm of drive.
+from its own ramp on the extracted core, one row per 0.05 dB of drive from
+-21 dBm to where that ramp ended.
 It is a quasi-static model: it has no memory, no frequency response and no
 harmonics, and it holds only over the span of the ramp. Against a
 constant-drive transient 3 dB below input P1dB it agrees within 0.016 dB and
