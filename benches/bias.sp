@@ -23,7 +23,7 @@ imain_gate3 0 x1.xmain.g3 dc 0 ac 0
 imain_gate4 0 x1.xmain.g4 dc 0 ac 0
 
 * ENVELOPE STEP
-* A 5 uA step drawn from the envelope detector's mirror node, about half the
+* A 5 uA step drawn from the envelope detector's mirror node, about two thirds of the
 * detector's mean current at P1dB at ff_hot, stands in for a step in the drive.
 ienvelope x1.xenv.mirror 0 dc 0 pulse(0 5u 100n 1n 1n 1 2)
 

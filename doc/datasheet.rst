@@ -218,88 +218,30 @@ at the stack's current density, so each tap follows Vgs over corners. VLIN, the
 linearizer's bias, comes from a diode-connected pfet replica of MP on its own
 copy of IREF.
 
-PD high pulls both common-source gates to VSS and opens the mirror legs. The
-ladders stay on to hold the off-state division of the stacks. The function
-bench powers up with PD high, releases PD at 300 ns and holds the gain row 1 us
-after that, with a -15 dBm carrier throughout.
+The envelope bias adds current at the main gate's bias node as the drive rises.
+Its detector sits on the driver drain with its gate held just under threshold
+at ff and 85 C and further under it at low temperature, so the boost is largest
+at ff and 85 C, where the main device's own expansion is smallest, and
+smallest at -40 C. With no drive it adds nothing to the quiescent point. Its
+path from the detector to the main gate responds within 10 ns (the project's
+envelope_tau row).
 
-.. list-table:: Bias and power-down
-   :header-rows: 1
+PD high opens every mirror leg, pulls both common-source gates to VSS, turns
+off the MP replica and its sink, and opens the driver ladder at both ends and
+the main ladder in each of its four resistors, the last by 5 V switches on
+VDDPA behind a level shifter. With VDD absent the level shifter holds the main
+ladder open whatever PD says. High-value hold ladders keep the stack gates at
+quarters of VDDPA and the driver's cascode gate at half of VDD, so no device
+takes more than about a quarter of its supply. What draws current in
+power-down is the reference diode (the transceiver's 50 uA), the two hold
+ladders and leakage.
 
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - Bench
-   * - Quiescent power, both supplies and IREF
-     - 64.8 mW
-     -
-     -
-     -
-     - quiescent
-   * - Main stage current
-     - 12.0 mA
-     -
-     -
-     -
-     - quiescent
-   * - Driver current
-     - 12.4 mA
-     -
-     -
-     -
-     - quiescent
-   * - VLIN
-     - 0.677 V
-     -
-     -
-     -
-     - quiescent
-   * - Slowest bias node time constant
-     - 33.5 ns
-     - 42.3 ns
-     - 36.4 ns
-     - 25.5 ns
-     - bias
-   * - Slowest bias node settled after PD falls
-     - 260 ns
-     - 316 ns
-     - 302 ns
-     - 200 ns
-     - function
-   * - Gain with PD high
-     - -60.3 dB
-     - -73.7 dB
-     - -74.4 dB
-     - -73.2 dB
-     - function
-   * - VDD current, 200 to 290 ns into power-down
-     - 437 uA
-     - 399 uA
-     - 382 uA
-     - 500 uA
-     - function
-   * - VDDPA current, 200 to 290 ns into power-down
-     - 242 uA
-     - 939 uA
-     - 737 uA
-     - 388 uA
-     - function
+The function bench powers up with PD high, releases PD at 300 ns and holds the
+gain row 1 us after that, with a -15 dBm carrier throughout. The pd bench powers
+up with PD high and no input and reads the currents and the stack's Vds once
+every node has settled, a second time with VDD at 0 and VDDPA at 3.6 V.
 
-CI runs the quiescent bench at tt only, because the specification holds
-quiescent power there. The stage currents at the other corners are in the
-design notes (bias mirror error).
-
-The power-down currents above are near their settled values. A scratch run
-with PD held high for 2 us and no input (the quiescent bench changed to start
-in power-down, one ``signoff sim`` a corner) reads steady currents from 200 ns
-on: 426, 379, 374 and 496 uA from VDD and 184, 965, 729 and 858 uA from VDDPA
-at tt, ss_hot, ss_cold and ff_cold. That is 1.4 mW at tt and 3.5 mW at ss_hot,
-far above the plan's 150 uA. Most of the VDDPA current flows into the main
-stack, whose upper devices keep their ladder-tap gates in power-down. Where it
-leaves the stack was not found (see the design notes), so these figures are
-printed here as simulated, not as a characterised power-down current.
+.. include:: bias_results.rst
 
 Application circuit
 -------------------

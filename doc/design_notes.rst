@@ -989,16 +989,16 @@ pa_envbias now raises the main CS gate's bias with the RF envelope, so the
 device's current grows with the drive while its quiescent point stays where it
 was.
 
-The detector (Xdetector, 24 fingers of 2 um at 0.15 um) senses the driver drain
-through a 0.4 pF coupling capacitor. That is upstream of the main gate, so the
-boost does not move what the detector sees, and the path has no loop through
-the main gate. The detector's gate mean is held at a threshold voltage that a
-reference device (Xreference) and an offset resistor (XRoffset) make from IDET,
-a 20 uA leg of the bias mirror that power-down turns off. Its mean current rises
-as the drive's peaks pass the threshold. A PMOS mirror of 1 to 11 copies that
-rise onto BIAS, the main gate's bias node under the damping resistor. BIAS sees
-the 254 ohm isolation resistor in series with the replica, so 11 uA of
-detector current raises the main gate by about 45 mV.
+The detector (Xdetector, 42 fingers of 2 um at 0.15 um, under a cascode)
+senses the driver drain through a 0.66 pF coupling capacitor. That is upstream
+of the main gate, so the boost does not move what the detector sees, and the
+path has no loop through the main gate. The detector's gate mean is held at a
+threshold voltage that a reference device (Xreference) and an offset resistor
+(XRoffset) make from IDET, a 20 uA leg of the bias mirror that power-down turns
+off. Its mean current rises as the drive's peaks pass the threshold. A PMOS
+mirror of 1 to 14 copies that rise onto BIAS, the main gate's bias node under
+the damping resistor, which sees the 254 ohm isolation resistor in series with
+the replica.
 
 Each size came from a constant-drive deck of our own (400 ns at each drive on
 10 ps trapezoidal steps, gain and gate mean over the last 40 cycles), run with
@@ -1009,33 +1009,40 @@ bias bench. These things went wrong on the way.
   stage's current density, 0.32 V of offset) boosted tt as much as ff_hot. The
   gate rose 40 mV at tt at -10 dBm input and 49 mV at ff_hot at -8 dBm, and a
   ramp of that design at tt (5 ps Gear, schematic) read imd3_est_dbc
-  -29.98 dBc. The reference now runs at 40 uA/um in strong inversion, where its
-  Vgs rises against the threshold voltage as the temperature rises, and the
-  offset takes 0.6 V of it. The detector's gate then sits near 0.36 V at every
-  corner, just under threshold at ff and 85 C and well under it at -40 C, and
-  the same drives raise the gate 23 mV at tt and 45 mV at ff_hot.
+  -29.98 dBc against -30.66 dBc for the same netlist without the detector. The
+  reference now runs at 40 uA/um, in strong inversion, where its Vgs rises
+  against the threshold voltage as the temperature rises, and the offset takes
+  0.67 V of it. The detector's gate then sits at 0.31 V at tt, 0.32 V at
+  ff_hot, 0.36 V at ss_cold and 0.37 V at ff_cold (operating points on the
+  schematic), just under threshold at ff and 85 C and well under it at -40 C.
+  With a 0.6 V offset the same drives raised the gate 23 mV at tt and 45 mV at
+  ff_hot, and a twotone run at tt read -30.05 dBc on the transistors against
+  -30.56 dBc on the model. With 0.67 V and the cascode below they raise it
+  13 mV at tt and 42 mV at ff_hot.
 - The detector idles near threshold at ff and 85 C. Its idle current, mirrored,
   raised the quiescent main gate by 3 to 9 mV there and the small-signal gain by
   up to 0.6 dB. A copy of the detector without RF (Xidle) now returns its idle
   current to the mirror node, so the mirror carries only what the drive adds.
-  The quiescent main gate at ff_hot is then within 0.3 mV of the same PA without
-  the detector.
+  The quiescent main gate at ff_hot is then within 0.5 mV of the same PA
+  without the detector.
 - With the mirror carrying nothing at idle, a rise of the detector's current
   first had to slew the mirror node from off, and the envelope path took
-  13.7 ns at ss_hot. A 2 uA standing current from IREF (Xkeep, enabled by IDET)
+  13.7 ns at ss_hot. A 4 uA standing current from IREF (Xkeep, enabled by IDET)
   keeps the mirror diode conducting, and an equal copy of its image (Xreturn) is
-  drawn back off BIAS.
+  drawn back off BIAS. A detector of 42 fingers still took 10.6 ns at ss_hot,
+  because its drains loaded the mirror node, and the cascode (Xcascode, gated
+  by IDET) takes them off it. The path then takes 7.9 ns at ss_hot.
 - The first entry point was VGM1, the replica's own node, behind a 1 kohm
   isolation resistor. The step took 15 to 20 ns at tt. A stiffer replica and a
   smaller resistor helped (eight replica fingers and 254 ohm gave 9.8 ns at tt
-  and 11.7 ns at ss_hot), but a mirror large enough to move VGM1 by 45 mV was
-  itself slow. BIAS has about four times the transfer resistance of VGM1, so the
-  mirror shrank from 48 outputs to 11. The main replica has twelve fingers (its
+  and 11.7 ns at ss_hot), but a mirror large enough to move VGM1 was itself
+  slow. BIAS has about four times the transfer resistance of VGM1, so the
+  mirror shrank from 48 outputs to 14. The main replica has twelve fingers (its
   mirror leg 72 fingers, 720 uA), which lowers the resistance that BIAS sees.
 - A 166 ohm isolation resistor was faster but let 6.2 to 6.5 % of the gate's
   carrier reach the replica at ff_hot, against the 5 % that the replica_ripple
-  row holds. With 254 ohm and 14.4 pF the ramps read 2.95 % at tt and 4.24 % at
-  ff_hot.
+  row holds. With 254 ohm and 14.4 pF ramps of the earlier detector read 2.95 %
+  at tt and 4.24 % at ff_hot.
 - A short-channel PMOS mirror (l = 0.15 um) was faster, but its leakage at 85 C
   raised the quiescent main gate by 10 mV. The mirror uses l = 0.35 um.
 - A 4 pF bypass under the damping resistor, in place of 6 pF, cut the envelope
@@ -1043,20 +1050,20 @@ bias bench. These things went wrong on the way.
   gain ceiling. The bypass stays at 6 pF.
 
 The envelope path's time constant is the bias bench's envelope_tau_ns, the
-time from a 5 uA step of current drawn from the mirror node (about half the
-detector's mean current at P1dB at ff_hot) to 63 % of the main gate's move. On
-the schematic it reads 7.9 ns at tt and 9.4 ns at ss_hot, the slowest corner
-(``signoff sim signoff/pa.toml bias``, one corner a run).
+time from a 5 uA step of current drawn from the mirror node to 63 % of the main
+gate's move. 5 uA is about two thirds of the detector's mean current at P1dB at
+ff_hot.
 
-The boost at tt against the same netlist with pa_envbias taken out, both ramps
-on 5 ps Gear steps on the schematic, one ``signoff sim`` run each:
+Ramps at tt with and without the boost, on 5 ps Gear steps on the schematic, one
+``signoff sim`` run each. The first detector (0.6 V offset, 24 fingers, no
+cascode, a mirror of 11) is the one measured; the final detector boosts tt less.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure at tt
      - Without the boost
-     - With the boost
+     - With the first detector
    * - Output P1dB
      - 16.39 dBm
      - 17.30 dBm
@@ -1070,26 +1077,13 @@ on 5 ps Gear steps on the schematic, one ``signoff sim`` run each:
      - -0.4 mV
      - 22.7 mV
 
-The boost costs 0.28 dB of imd3_est_dbc at tt and gains 3.5 points of PAE,
-inside the plan's 0.3 dB and 1 point. Against the landed fixed bias (1 kohm
-isolation resistor and a four-finger replica, -31.0 dBc on the schematic and
--30.81 dBc on the extracted core in the CI run of commit 51adf75) it is 0.4 to
-0.6 dB worse, so the change of the bias network itself, not the boost, moved
-the other part. At ff_hot the same design gives 14.66 dBm of output P1dB, with
-the gate rising 47.8 mV to P1dB.
-
-
-We have since found the cause: the stack current is a state of the solver, not
-a current. The kit's p-well diodes carry about an ohm in series with their
-0.75 pF, a mode of 0.7 ps, and at 10 ps steps the trapezoidal rule rings on it
-and rectifies the ringing into a DC current through the stack. A scratch run of
-the function deck at ss_hot to 300 ns (the run folder of ``signoff sim
-signoff/pa.toml function --corner ss_hot --samples 0`` at commit f3b0f1c,
-extracted bias, with the four p-well diodes' series resistance set to zero by
-``altermod``) reads 3.2 uA from VDDPA from 200 to 290 ns, where the unchanged
-deck reads 370 uA. The VDD part was the MP replica, the driver ladder and the
-transfer leg, which the review's probes found at 204, 106 and 20 uA at ss_hot.
-The next section deals with both.
+That detector cost 0.28 dB of imd3_est_dbc and gained 3.5 points of PAE. At
+ff_hot it gave 14.66 dBm of output P1dB with the gate rising 47.8 mV. Against
+the landed fixed bias (1 kohm isolation resistor and a four-finger replica,
+-31.0 dBc on the schematic and -30.81 dBc on the extracted core in the CI run
+of commit 51adf75) the netlist without the boost is itself 0.2 to 0.3 dB
+worse, so the bias network's change moved part of it. The whole CI run quoted
+in the README gives the final detector's figures at every corner.
 
 Power-down
 ----------
