@@ -522,6 +522,65 @@ temperature instead of a fixed current, which the plan's bias (no amplifier,
 current from IREF alone) cannot give. It belongs with the envelope-aware
 main-stage bias planned for later, and needs its own review.
 
+Corner crossings with the envelope bias
+---------------------------------------
+
+The crossings were run again on the design with the envelope bias and the new
+power-down (``signoff sim corners/crossings.toml BENCH`` for sparam, bias,
+quiescent and ramp, extracted bias, the circuits of commit 562b4e7 with the
+bias layout of commit c6cfa8e). ff at 85 C with low supplies is no longer a
+crossing, because it is the locked ff_hot corner. The sparam, bias and
+quiescent benches ran at all five crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain
+     - K min
+     - Slowest bias node
+     - envelope_tau_ns
+     - Quiescent power
+   * - ff, 85 C, high supplies
+     - 26.8 dB
+     - 155
+     - 29.9 ns
+     - 6.2 ns
+     - 92.6 mW
+   * - ss, 85 C, high supplies
+     - 28.2 dB
+     - 100
+     - 41.9 ns
+     - 7.7 ns
+     - 81.3 mW
+   * - ss, -40 C, high supplies
+     - 30.4 dB
+     - 100
+     - 36.0 ns
+     - 7.0 ns
+     - 74.5 mW
+   * - ff, -40 C, high supplies, high passives
+     - 33.3 dB
+     - 96
+     - 35.7 ns
+     - 6.7 ns
+     - 92.2 mW
+   * - ss, 85 C, low supplies, low passives
+     - 25.6 dB
+     - 68
+     - 30.8 ns
+     - 6.5 ns
+     - 56.0 mW
+
+B1 stayed positive at every crossing. The ramps ran five at once beside a
+whole CI run and other benches, with ten to twelve processes on the eight
+cores, and four of the five passed the bench's 45-minute limit and gave no
+figure. The one that finished, ff at -40 C with high supplies and high
+passives, reads an output P1dB of 15.96 dBm, PAE 28.3 %, peak Vds 1.44 V and
+imd3_est_dbc -28.9 dBc. The ramps at ff, 85 C with high supplies and at ss,
+85 C with low supplies and low passives, the two that missed before, were not
+run again on a quiet machine, so both stay in the pending list.
+
 Slow quiescent bench on the extracted core
 ------------------------------------------
 
@@ -1243,3 +1302,20 @@ and tt and XM2 at the hot ones. The row fails at each.
 Not run for this change: the ramp, model, linearizer and twotone benches, the
 function bench at ss_cold, ff_cold and ff_hot, the crossings, the mismatch
 samples and a whole sign-off run.
+
+Slow function bench after the power-down change
+-----------------------------------------------
+
+With the power-down of the second phase the function bench ran for more than
+30 minutes at tt and at ss_cold in the whole CI run of commit d40cea5 and gave
+no value there, so the function rows of pa and core failed at those corners.
+The first 200 ns of the run took 20 s, but 500 ns took 190 s with the envelope
+bias and more than 300 s without it (``signoff sim`` of the bench cut to
+500 ns, tt, schematic). In power-down the stack is off and held only by its
+hold ladder, and the p-well diodes' series resistance with their capacitance is
+the same 0.7 ps mode that the pd bench met. Setting that resistance to zero, as
+the pd bench does, brought the 500 ns cut to 38 s. The whole bench then takes
+229 s at tt and 212 s at ss_cold on a loaded machine and reads 27.31 and
+27.80 dB (``signoff sim signoff/pa.toml function --corner CORNER``, extracted
+bias, commit 1ac1499). The diodes' loss at the carrier is under 0.5 % of their
+reactance.
