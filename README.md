@@ -17,45 +17,29 @@ Every block is a hand-written SPICE subcircuit in `cells/`. The driver, lineariz
 
 ## Results
 
-The figures below come from one whole `bash .ci/run` in a clean clone of commit 51adf75, which ran `signoff run` on signoff/pa.toml and signoff/core.toml. Every pa row simulates the driver, linearizer and bias from their merged extractions (capacitance only) and the main stage, matches and linearizer inductor from their schematics. The model rows run the complex-envelope model in Icarus on tables made at that corner from the same netlists. The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold. `doc/datasheet.rst` gives every corner of the same run.
+The design changed in this round (an envelope-following main bias, a real power-down, ramps that end past their own P1dB, a fifth corner, ff_hot, and a transistor two-tone bench), and no whole clean-clone run of the final commit was made in the session that changed it. The figures below are what was run, each with its source. "CI d40cea5" is a whole `bash .ci/run` in a clean clone of commit d40cea5, with an empty HOME: `make test` gave 113 passed, 0 failed, signoff/core.toml passed DRC, LVS, extraction and its layout fault, and its function row failed at tt and ss_cold, where the function bench passed its 30-minute limit (the cause, and the fix in commit 1ac1499, are in the design notes, "Slow function bench after the power-down change"). Its pa run was still going when this was written, and only the benches listed below had finished. "sim" is a single `signoff sim signoff/pa.toml BENCH --corner CORNER` run, with the commit or state named. Every pa figure simulates the driver, linearizer and bias from their merged extractions (capacitance only) unless it says schematic; the main stage, envelope bias, matches and linearizer inductor are schematics.
 
-| Row | Limit | tt | Worst corner | State |
-|---|---|---|---|---|
-| gain (S21 at 836.5 MHz) | at least 18 dB | 27.24 dB | 26.23 dB (ss_hot) | met |
-| gain_mismatch (16 samples, tt) | at least 18 dB | 26.11 dB (least sample) | | met |
-| p1db | at least 14 dBm | 16.40 dBm | 14.69 dBm (ss_hot) | met |
-| vds_peak | at most 2.0 V | 1.42 V | 1.53 V (ss_cold) | met |
-| junction (largest forward voltage) | at most 0.1 V | -0.16 V | -0.13 V (ss_cold) | met |
-| ampm (-20 dBm to P1dB) | at most 6 deg | 0.90 deg | 1.02 deg (ss_hot) | met |
-| stability_k (50 MHz to 6 GHz) | above 1 | 139 | 99 (ff_cold) | met |
-| stability_b1 | above 0 | 0.0098 | 0.0098 (ss_cold) | met |
-| function (gain 1 us after PD falls) | at least 18 dB | 27.04 dB | 26.05 dB (ss_hot) | met |
-| model_gain (model against a constant drive 3 dB below input P1dB) | at most 0.5 dB | 0.005 dB | 0.016 dB (ss_cold) | met |
-| model_phase | at most 1.5 deg | 0.04 deg | 0.06 deg (ss_cold) | met |
-| pae at P1dB | at least 30 % | 35.5 % | | met |
-| quiescent_power | at most 100 mW | 64.8 mW | | met |
-| imd3 (two tones on the model) | at most -30 dBc | -30.96 dBc | | met |
-| s11 (stretch) | at most -10 dB | -10.01 dB | | met, printed |
-| ampm_halved (stretch) | at least 2 | 0.40 | | missed, printed |
-| gain_ceiling (own row) | at most 35 dB | 27.24 dB | 32.18 dB (ff_cold) | met |
-| bias_tau (own row) | at most 50 ns | 33.5 ns | 42.3 ns (ss_hot) | met |
-| gate_shift (own row) | at most 10 mV | 0.26 mV | 0.26 mV (tt) | met |
-| quiescent_mismatch (own row, 8 samples, tt) | at most 100 mW | 72.8 mW (largest sample) | | met |
-| core: function, drawn core extracted | at least 18 dB | 27.04 dB | 26.05 dB (ss_hot) | met |
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| gain (S21 at 836.5 MHz) | at least 18 dB | 27.47 dB at tt, 22.80 dB at ff_hot (worst), 32.49 dB at ff_cold | CI d40cea5, all five corners |
+| stability_k, stability_b1 | above 1, above 0 | K at least 85.9 (ff_cold), B1 at least 0.0098 | CI d40cea5, all five corners |
+| gain_ceiling (own row) | at most 35 dB | 32.49 dB (ff_cold) | CI d40cea5 |
+| s11 (stretch) | at most -10 dB | -9.995 dB at tt, missed, printed | CI d40cea5 |
+| function (gain 1 us after PD falls) | at least 18 dB | 26.25 (ss_hot), 30.48 (ff_cold), 22.37 dB (ff_hot); 27.31 (tt) and 27.80 dB (ss_cold) after the fix | CI d40cea5, core; sim at 1ac1499 for tt and ss_cold |
+| p1db | at least 14 dBm | 14.66 dBm at ff_hot, 17.30 dBm at tt, with the first detector (design notes); 16.07 dBm at ff_cold and 15.97 dBm at ss_cold with the same | sim, schematic |
+| ampm | at most 6 deg | 1.89 deg at ff_hot, 1.20 deg at tt, first detector | sim, schematic |
+| vds_peak | at most 2.0 V | 1.55 V (ss_cold), 1.44 V (ff_cold), first detector | sim, schematic |
+| pae at P1dB | at least 30 % | 38.8 % at tt, first detector | sim, schematic |
+| replica_ripple (own row) | at most 5 % | 2.95 % at tt, 4.24 % at ff_hot, first detector | sim, schematic |
+| envelope_tau (own row) | at most 10 ns | 7.9 ns at ss_hot, the slowest corner | sim of the bias bench, schematic, final detector |
+| model_gain, model_phase | at most 0.5 dB, 1.5 deg | 0.009 dB, 0.018 deg at tt | sim, schematic, final detector |
+| imd3 (two tones on the model) | at most -30 dBc | -30.67 dBc at tt | sim, schematic, final detector |
+| twotone (own row) | at most 1 dB | 0.51 dB at tt (transistors -30.05 dBc, model -30.56 dBc), first detector | sim, schematic |
+| quiescent_power | at most 100 mW | 65.5 mW at tt | sim, schematic, first detector |
+| pd_current (own row) | at most 10 uA | 5.10 uA at tt | sim at f3b0f1c, before the envelope bias; 5.19 uA with it (schematic) |
+| pd_vds (own row) | at most 2.0 V | 0.99 V (ff_cold) | sim at f3b0f1c; 0.99 V with the envelope bias (schematic) |
 
-signoff/core.toml also passes DRC (KLayout and Magic), LVS and extraction of the three drawn cells, and its planted layout fault (a main-mirror finger left out) fails LVS as it should. In signoff/pa.toml the missing gate-damping resistor fails gain_ceiling (42.96 dB at ff_cold), and a main mirror of 16 fingers fails imd3 (-28.84 dBc). Both configurations ended in SIGNOFF PASS. The CI run took 28 minutes on 8 cores, with 116 minutes of CPU, and `make test` reported 75 passed, 0 failed. A second whole run, of commit a17f9f3, which moves the model bench's error arithmetic into the measurement package and adds its tests, ended the same way (79 passed, 0 failed, SIGNOFF PASS for both) in 29 minutes and 118 minutes of CPU. Its figures differ from those above by at most 0.017 dB in P1dB, 0.014 deg in AM-PM and 0.06 % in PAE, the spread between two builds of the layout, and its model and IMD3 figures are the same to the last digit.
-
-The model bench's two-tone IMD3 and the ramp bench's estimate from its own tables agree: -30.96 and -30.81 dBc at tt, -30.63 and -30.62 at ss_hot, -30.78 and -30.94 at ss_cold, -28.61 and -28.55 at ff_cold. The benches also print figures that no row holds. At tt: input P1dB -9.78 dBm, each stacked device's minimum Vds at P1dB (0.19, 0.20, 0.16 and 0.17 V), and peak MP Vsg 1.29 V. The quiescent bench prints each stage's current (12.0 mA main, 12.4 mA driver at tt) and VLIN, and the function bench the wake-up of each bias node after a real power-down (316 ns at worst, MP's gate at ss_hot). The corner crossings outside CI are in doc/design_notes.rst, and three of them miss P1dB (see `signoff/pending`).
-
-The drawn core against its schematic at tt, from single `signoff sim signoff/pa.toml BENCH --corner tt` runs of the design as it stood at commit 0c12d14 (the schematic run with the layout keys taken out, the extracted figures from that commit's CI run). The circuits and layout have not changed since.
-
-| Figure | Schematic | Extracted core |
-|---|---|---|
-| function gain_db | 27.8 dB | 27.0 dB |
-| ramp p1db_dbm | 16.37 dBm | 16.38 dBm |
-| ramp gain_small_db | 28.0 dB | 27.2 dB |
-| ramp pae_pct | 35.3 % | 35.4 % |
-| ramp imd3_est_dbc | -31.0 dBc | -30.9 dBc |
+"First detector" is the envelope bias as it stood before the last change to its detector (a 0.6 V threshold offset, 24 fingers and no cascode), which boosted tt more than the final one; the final detector's ramps were started in CI d40cea5 and were not finished when this was written. The mismatch rows (gain_mismatch, quiescent_mismatch), the linearizer comparison and the ramps at every corner of the final design were not run outside that CI run. Of the planted faults, the gate-damping slip read 40.9 dB at ff_cold against the 35 dB ceiling and the power-down ladder slip 2.13 to 3.22 V against 2.0 V (sims on patched copies); the main-mirror layout slip failed LVS in CI d40cea5; the 48-finger main mirror was not run against the imd3 row with the envelope bias.
 
 ## Ports
 
