@@ -17,14 +17,14 @@ provides.
 Results
 -------
 
-Every simulated figure in this datasheet comes from one whole CI run,
-``bash .ci/run`` in a clean clone of commit 51adf75, unless it names another
-run. That run ran ``signoff run`` on ``signoff/pa.toml`` and
-``signoff/core.toml`` at the four corners, and both ended in SIGNOFF PASS. A
-later whole run of commit a17f9f3, whose only change to a bench moves the model
-bench's error arithmetic into the measurement package, also passed, and its
-figures lie within 0.017 dB, 0.014 deg and 0.06 % of these. The source column
-says what was simulated:
+The results table below comes from one whole CI run, ``bash .ci/run`` in a
+clean clone of commit 51adf75, of the design before its second phase (the
+envelope bias, the power-down, the fifth corner ff_hot and the ramps that end
+past their own P1dB). It has not been made again for the present design,
+because no whole run of the final commit was made in the round that changed
+it. The README's results section gives that round's figures, each with the run
+that made it, and the figures in this datasheet that belong to the present
+design name their runs. The source column says what was simulated:
 
 - *extracted core*: the driver, linearizer and bias from their extracted
   layouts (capacitance only, parallel devices merged), the main stage, matches
@@ -74,7 +74,7 @@ says what was simulated:
 
 .. include:: results.rst
 
-Every row is met. The stretch row s11 is met at -10.01 dB, and the stretch row
+In that run every row is met. The stretch row s11 is met at -10.01 dB, and the stretch row
 ampm_halved is missed (0.40): the PA without the linearizer reads 0.36 deg of
 AM-PM against 0.90 deg with it. The rows marked with samples give the worst of
 their fixed-seed mismatch samples at tt. The specification holds PAE,
@@ -241,7 +241,40 @@ gain row 1 us after that, with a -15 dBm carrier throughout. The pd bench powers
 up with PD high and no input and reads the currents and the stack's Vds once
 every node has settled, a second time with VDD at 0 and VDDPA at 3.6 V.
 
-.. include:: bias_results.rst
+.. list-table:: Power-down, ``signoff sim signoff/pa.toml pd`` at commit f3b0f1c, extracted bias, before the envelope bias
+   :header-rows: 1
+
+   * - Corner
+     - VDD and VDDPA, IREF not counted
+     - Largest DC Vds
+     - VDDPA with VDD absent
+   * - tt
+     - 5.10 uA
+     - 0.901 V
+     - 3.60 uA
+   * - ss_hot
+     - 4.07 uA
+     - 0.905 V
+     - 3.17 uA
+   * - ss_cold
+     - 4.32 uA
+     - 0.981 V
+     - 3.36 uA
+   * - ff_cold
+     - 6.51 uA
+     - 0.990 V
+     - 4.20 uA
+   * - ff_hot
+     - 5.23 uA
+     - 0.901 V
+     - 3.98 uA
+
+With the envelope bias added the pd bench reads 5.19 uA at tt and 6.63 uA at
+ff_cold, and the same largest Vds (schematic bias, one run a corner). The
+function bench's gain 1 us after PD falls, with the envelope bias, is 27.31 dB
+at tt and 27.80 dB at ss_cold (``signoff sim``, commit 1ac1499) and 26.25,
+30.48 and 22.37 dB at ss_hot, ff_cold and ff_hot (CI run of commit d40cea5,
+core).
 
 Application circuit
 -------------------
@@ -321,22 +354,22 @@ constant-drive transient 3 dB below input P1dB it agrees within 0.016 dB and
 Limits of use
 -------------
 
-- Output P1dB falls below 14 dBm at three crossings that CI does not run: ff at
-  85 C with both supplies high (13.3 dBm) or low (11.6 dBm), and ss at 85 C
-  with low supplies and low resistors and capacitors (13.8 dBm). At 85 C with
-  ff transistors the main device's current clips before the stack reaches its
-  knee. These stand in ``signoff/pending`` with their three attempts.
+- The two corner crossings that missed output P1dB with the fixed bias (ff at
+  85 C with high supplies, ss at 85 C with low supplies and low passives) have
+  not been shown to meet with the envelope bias: their ramps passed the
+  bench's time limit on a loaded machine. They stand in ``signoff/pending``.
+  ff at 85 C with low supplies is the locked ff_hot corner.
 - The linearizer does not halve AM-PM. The PA without it reads less AM-PM than
   the PA with it, so VLIN sits on the over-correcting side.
-- IMD3 is -28.6 dBc at ff_cold, outside the -30 dBc that the specification
-  holds at tt.
-- The simulated power-down current, up to 1.3 mA at ss_hot, is well above the
-  plan's 150 uA budget, and its path through the main stack is not
-  understood (see above).
-- The small-signal gain peaks near 560 MHz, 7 dB above its in-band value (see
-  the typical curves).
+- S11 at tt is -9.995 dB on the present design (CI run of commit d40cea5), just
+  outside the stretch row's -10 dB, and the small-signal gain peaks near
+  560 MHz, 7 dB above its in-band value (see the typical curves).
+- IMD3 with the envelope bias is about 0.5 dB worse on the transistors than on
+  the memoryless model at tt (twotone bench with the first detector, design
+  notes), and was -28.6 dBc at ff_cold on the fixed bias.
 - Each stacked device is designed for a peak Vds under 2.0 V at P1dB. Drive
-  beyond P1dB, and drive past the ramp's -6 dBm end, was not characterised.
+  beyond P1dB, and drive past each ramp's end, 4 dB past its own P1dB, was not
+  characterised.
 - The matches assume a 50 ohm source and load. No load mismatch, ESD or
   package was simulated.
 
