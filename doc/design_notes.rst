@@ -1319,3 +1319,19 @@ the pd bench does, brought the 500 ns cut to 38 s. The whole bench then takes
 27.80 dB (``signoff sim signoff/pa.toml function --corner CORNER``, extracted
 bias, commit 1ac1499). The diodes' loss at the carrier is under 0.5 % of their
 reactance.
+
+Slower transients in the second phase
+-------------------------------------
+
+In the whole CI run of commit d40cea5 the ramps took more than 38 minutes each
+with eight runs on the eight cores, against 10 to 13 minutes in the CI runs of
+the first phase. The same 400 ns cut of the ramp deck at tt, on the schematic,
+ran side by side on the loaded machine, took 100 s of CPU on the circuits of
+the first phase and 244 s on those of this round. The same cut took 249 s with
+pa_envbias taken out and 340 s with the bias from before the power-down
+change, so neither the detector nor the power-down switches alone account for
+it. A run with the main stage's first-phase isolation resistor and filter
+(1 kohm, 3.6 pF) was started and had not finished when these notes were
+written. The cause is open. Until it is found, the ramp, linearizer, model and
+twotone benches are allowed 60 minutes each, and a whole CI run takes longer
+than the 30 minutes and 150 CPU minutes aimed at.

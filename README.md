@@ -26,11 +26,11 @@ The design changed in this round (an envelope-following main bias, a real power-
 | gain_ceiling (own row) | at most 35 dB | 32.49 dB (ff_cold) | CI d40cea5 |
 | s11 (stretch) | at most -10 dB | -9.995 dB at tt, missed, printed | CI d40cea5 |
 | function (gain 1 us after PD falls) | at least 18 dB | 26.25 (ss_hot), 30.48 (ff_cold), 22.37 dB (ff_hot); 27.31 (tt) and 27.80 dB (ss_cold) after the fix | CI d40cea5, core; sim at 1ac1499 for tt and ss_cold |
-| p1db | at least 14 dBm | 14.66 dBm at ff_hot, 17.30 dBm at tt, with the first detector (design notes); 16.07 dBm at ff_cold and 15.97 dBm at ss_cold with the same | sim, schematic |
+| p1db | at least 14 dBm | 15.09 dBm at ff_cold with the final detector; 14.66 dBm at ff_hot, 17.30 dBm at tt and 15.97 dBm at ss_cold with the first detector (design notes) | CI d40cea5 for ff_cold; sim, schematic for the others |
 | ampm | at most 6 deg | 1.89 deg at ff_hot, 1.20 deg at tt, first detector | sim, schematic |
-| vds_peak | at most 2.0 V | 1.55 V (ss_cold), 1.44 V (ff_cold), first detector | sim, schematic |
+| vds_peak | at most 2.0 V | 1.38 V at ff_cold, final detector; 1.55 V at ss_cold, first detector | CI d40cea5 for ff_cold; sim, schematic |
 | pae at P1dB | at least 30 % | 38.8 % at tt, first detector | sim, schematic |
-| replica_ripple (own row) | at most 5 % | 2.95 % at tt, 4.24 % at ff_hot, first detector | sim, schematic |
+| replica_ripple (own row) | at most 5 % | 4.42 % at ff_cold, final detector; 2.95 % at tt, 4.24 % at ff_hot, first detector | CI d40cea5 for ff_cold; sim, schematic |
 | envelope_tau (own row) | at most 10 ns | 7.9 ns at ss_hot, the slowest corner | sim of the bias bench, schematic, final detector |
 | model_gain, model_phase | at most 0.5 dB, 1.5 deg | 0.009 dB, 0.018 deg at tt | sim, schematic, final detector |
 | imd3 (two tones on the model) | at most -30 dBc | -30.67 dBc at tt | sim, schematic, final detector |
