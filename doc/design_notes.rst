@@ -1330,8 +1330,9 @@ ran side by side on the loaded machine, took 100 s of CPU on the circuits of
 the first phase and 244 s on those of this round. The same cut took 249 s with
 pa_envbias taken out and 340 s with the bias from before the power-down
 change, so neither the detector nor the power-down switches alone account for
-it. A run with the main stage's first-phase isolation resistor and filter
-(1 kohm, 3.6 pF) was started and had not finished when these notes were
-written. The cause is open. Until it is found, the ramp, linearizer, model and
+it, and 280 s with the main stage's first-phase isolation resistor and filter
+(1 kohm, 3.6 pF), so those are not the cause either. What these slow runs share
+and the fast one lacks is the twelve-finger main replica with its 72-finger
+mirror leg, which was not tried alone. The cause is open. Until it is found, the ramp, linearizer, model and
 twotone benches are allowed 60 minutes each, and a whole CI run takes longer
 than the 30 minutes and 150 CPU minutes aimed at.
