@@ -1331,8 +1331,9 @@ the first phase and 244 s on those of this round. The same cut took 249 s with
 pa_envbias taken out and 340 s with the bias from before the power-down
 change, so neither the detector nor the power-down switches alone account for
 it, and 280 s with the main stage's first-phase isolation resistor and filter
-(1 kohm, 3.6 pF), so those are not the cause either. What these slow runs share
-and the fast one lacks is the twelve-finger main replica with its 72-finger
-mirror leg, which was not tried alone. The cause is open. Until it is found, the ramp, linearizer, model and
-twotone benches are allowed 60 minutes each, and a whole CI run takes longer
-than the 30 minutes and 150 CPU minutes aimed at.
+(1 kohm, 3.6 pF), so those are not the cause either, and 321 s with the first phase's
+four-finger main replica and 24-finger mirror leg. The cause is open. Until it is found, the ramp, linearizer, model and
+twotone benches are allowed 90 minutes each. In the CI run of commit d40cea5
+the ramps at tt, ss_hot, ss_cold and ff_hot were still running after 52
+minutes, so a whole CI run takes far longer than the 30 minutes and 150 CPU
+minutes aimed at, and may pass CI's 120 minutes.
