@@ -1,6 +1,7 @@
 # TRANSISTOR AND MODEL RUNS
-# Shared by the command benches that set the envelope model against the
-# transistors. The including bench sets benchName first.
+# Shared by the command benches that run the whole PA side by side: those that
+# set the envelope model against the transistors, and the linearizer
+# comparison. The including bench sets benchName first.
 lappend auto_path [file join [pwd] tcl]
 package require pameas
 
@@ -20,27 +21,29 @@ proc fail {message} {
 }
 
 # DECKS
-# Each deck includes signoff's header and netlist, the PA and one drive file.
-# Trapezoidal steps of 10 ps run four times faster than the ramp bench's Gear
-# steps of 5 ps; the design notes give their check against 5 ps. A run with
-# --at step_max=5p finds the parameter in signoff's header instead.
-proc write_deck {name drive {parameters {}}} {
+# Each deck includes signoff's header and netlist, the amplifier (pa, or
+# pa_nolin for the linearizer comparison) and one drive file. Steps of at most
+# 10 ps; the model's runs take the trapezoidal rule, whose check against 5 ps
+# is in the design notes, and the linearizer comparison takes the ramp bench's
+# Gear. A run with --at step_max=5p finds the parameter in signoff's header
+# instead.
+proc write_deck {name drive {parameters {}} {method trap} {amplifier pa}} {
     global root runDir env
     set folder [file join $runDir $name]
     file mkdir $folder
     set deck [open [file join $folder $name.sp] w]
-    puts $deck "digstack $name run for the envelope model"
-    puts $deck ".option num_threads=1 interp method=trap"
+    puts $deck "digstack $name run of $amplifier"
+    puts $deck ".option num_threads=1 interp method=$method"
     if {![info exists env(SIGNOFF_STEP_MAX)]} {
         puts $deck ".param step_max=10p"
     }
     puts $deck ".include $env(SIGNOFF_HEADER)"
     puts $deck ".include $env(SIGNOFF_NETLIST)"
-    puts $deck ".include $root/cells/pa.spice"
+    puts $deck ".include $root/cells/$amplifier.spice"
     foreach {parameter value} $parameters {
         puts $deck ".param $parameter=$value"
     }
-    puts $deck "x1 RFIN RFOUT VDD VDDPA 0 IREF PD pa"
+    puts $deck "x1 RFIN RFOUT VDD VDDPA 0 IREF PD $amplifier"
     puts $deck ".include $root/benches/supplies.spice"
     puts $deck ".include $root/benches/$drive"
     puts $deck ".end"

@@ -30,6 +30,17 @@ rsource source RFIN 50
 * the loop sets is made before the run, so that none is written with the run.
 .control
 set num_threads=1
+* DIODE SERIES RESISTANCE
+* The kit's p-well diodes of the main stack carry about an ohm in series with
+* their 0.75 pF, a 0.7 ps mode. Newton's steps do not settle on its internal
+* node: a 100 ns cut of this ramp at tt took 10.8 iterations a time point with it
+* and 2.1 without it, and ran 5.8 times longer. The resistance is set to zero; at
+* the carrier it is under 0.5 % of the diode's reactance, and a 300 ns tone 3 dB
+* past P1dB at tt moved by 0.008 dB and 0.07 degrees when it was zeroed.
+altermod @x1.xmain.xdwell1:diodeint[rs]=0
+altermod @x1.xmain.xdwell2:diodeint[rs]=0
+altermod @x1.xmain.xdwell3:diodeint[rs]=0
+altermod @x1.xmain.xdwell4:diodeint[rs]=0
 set filetype=binary
 let step = 1/(836.5e6*32)
 let omega = 2*pi*836.5e6

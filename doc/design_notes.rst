@@ -1325,15 +1325,73 @@ Slower transients in the second phase
 
 In the whole CI run of commit d40cea5 the ramps took more than 38 minutes each
 with eight runs on the eight cores, against 10 to 13 minutes in the CI runs of
-the first phase. The same 400 ns cut of the ramp deck at tt, on the schematic,
-ran side by side on the loaded machine, took 100 s of CPU on the circuits of
-the first phase and 244 s on those of this round. The same cut took 249 s with
-pa_envbias taken out and 340 s with the bias from before the power-down
-change, so neither the detector nor the power-down switches alone account for
-it, and 280 s with the main stage's first-phase isolation resistor and filter
-(1 kohm, 3.6 pF), so those are not the cause either, and 321 s with the first phase's
-four-finger main replica and 24-finger mirror leg. The cause is open. Until it is found, the ramp, linearizer, model and
-twotone benches are allowed 90 minutes each. In the CI run of commit d40cea5
-the ramps at tt, ss_hot, ss_cold and ff_hot were still running after 52
-minutes, so a whole CI run takes far longer than the 30 minutes and 150 CPU
-minutes aimed at, and may pass CI's 120 minutes.
+the first phase, and the next whole run passed CI's 120 minutes. Side-by-side
+cuts on a loaded machine first pointed nowhere: the same 400 ns of the ramp
+deck at tt, on the schematic, took 100 s of CPU on the circuits of the first
+phase and 244 s on those of this round, and still 249 to 340 s with any one of
+the envelope bias, the power-down switches, the main stage's isolation network
+or the main replica set back to the first phase's.
+
+ngspice's own counts (``rusage all`` after a 400 ns cut of the ramp deck at tt,
+schematic, quiet machine) found it. Both circuits took about 100,700 time points
+and 1,035,000 Newton iterations, 10.3 a point; the new one has 396 equations
+against 209, so each iteration costs 2.4 times as much, 232 s against 87 s.
+Neither was new: ten iterations a point had been the first phase's as well. Cut
+to 100 ns, the same deck took 2.1 iterations a point with the main stage's well
+diodes taken out, and 2.1 with only the series resistance of the four p-well
+diodes set to zero, and ran 5.8 times faster (48.7 s against 8.4 s). That
+resistance, about an ohm against 0.75 pF, is the 0.7 ps mode that the pd and
+function benches had met in power-down; under drive, Newton's iterations do not
+settle on its internal node. It is now zeroed in every transient deck of the
+whole PA (ramp, constant drive, two tones, quiescent), as in the pd and function
+benches. A 300 ns tone at -3 dBm available, past P1dB, at tt on the schematic
+moved by 0.008 dB and 0.07 degrees when it was zeroed. The AC benches keep it.
+
+With the resistance zeroed, the whole ramp at tt (extracted driver, linearizer
+and bias, ``signoff sim signoff/pa.toml ramp --corner tt``) took 13.6 minutes
+on a machine running five other ramps, and read P1dB 16.857 dBm, AM-PM
+0.763 deg, PAE 37.02 % and imd3_est -30.72 dBc.
+
+The ramp's 5 ps Gear step dated from a check made with the resistance in place
+(see "Time step and simulator noise"), when a 10 ps step moved P1dB by 0.13 dB
+and AM-PM by 0.14 deg. Without it the two steps agree far closer (``signoff
+sim`` of the ramp bench with ``step_max`` set to 10 ps in a scratch copy of the
+deck, extracted core, runs side by side with others):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and step
+     - Wall time
+     - P1dB
+     - AM-PM
+     - PAE
+     - imd3_est_dbc
+   * - tt, 5 ps
+     - 13.6 min
+     - 16.857 dBm
+     - 0.763 deg
+     - 37.02 %
+     - -30.72 dBc
+   * - tt, 10 ps
+     - 8.1 min
+     - 16.870 dBm
+     - 0.777 deg
+     - 37.08 %
+     - -30.79 dBc
+   * - ff_cold, 5 ps
+     - 10.3 min
+     - 14.970 dBm
+     - 0.129 deg
+     - 24.49 %
+     - -28.45 dBc
+   * - ff_cold, 10 ps
+     - 5.4 min
+     - 14.944 dBm
+     - 0.124 deg
+     - 24.40 %
+     - -28.46 dBc
+
+AM-PM moves by 0.015 deg at most, well inside the 0.1 deg that the plan
+allows, so the ramp bench and the linearizer comparison now take Gear steps of
+10 ps.
