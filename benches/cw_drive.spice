@@ -18,7 +18,7 @@ rsource source RFIN 50
 .control
 set num_threads=1
 * DIODE SERIES RESISTANCE
-* Zeroed as in the ramp bench, whose drive file gives the reason and the check
+* Zeroed as in the ramp bench, whose drive file gives the reason and the checks
 * (design notes, "Slower transients in the second phase").
 altermod @x1.xmain.xdwell1:diodeint[rs]=0
 altermod @x1.xmain.xdwell2:diodeint[rs]=0

@@ -13,7 +13,7 @@ rload RFOUT 0 50
 
 .control
 * DIODE SERIES RESISTANCE
-* Zeroed as in the ramp bench, whose drive file gives the reason and the check
+* Zeroed as in the ramp bench, whose drive file gives the reason and the checks
 * (design notes, "Slower transients in the second phase").
 altermod @x1.xmain.xdwell1:diodeint[rs]=0
 altermod @x1.xmain.xdwell2:diodeint[rs]=0

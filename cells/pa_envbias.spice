@@ -30,7 +30,7 @@ Xidle_out mirror idle_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 
 
 * BOOST MIRROR
 Xmirror_diode mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one unit, small so the node's pole stays near 1 ns
-Xmirror_out BOOST mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 m=14 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 14 units, about 40 mV on the main gate at P1dB at ff_hot
+Xmirror_out BOOST mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 m=14 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 14 units, 34 mV on the main gate at P1dB at ff_hot; 20 cost tt 0.5 dB of IMD3
 
 * STANDING CURRENT
 * A 4 uA standing current from IREF keeps the mirror diode conducting, so a rise

@@ -525,12 +525,13 @@ main-stage bias planned for later, and needs its own review.
 Corner crossings with the envelope bias
 ---------------------------------------
 
-The crossings were run again on the design with the envelope bias and the new
-power-down (``signoff sim corners/crossings.toml BENCH`` for sparam, bias,
-quiescent and ramp, extracted bias, the circuits of commit 562b4e7 with the
-bias layout of commit c6cfa8e). ff at 85 C with low supplies is no longer a
-crossing, because it is the locked ff_hot corner. The sparam, bias and
-quiescent benches ran at all five crossings:
+The crossings were run again on the final design (``make crossings``, that is
+``signoff sim corners/crossings.toml BENCH`` for sparam, bias, quiescent and
+ramp, extracted driver, linearizer and bias, commit 16cf335 with the p-well
+diodes' series resistance zeroed in every bench; the ramps on 10 ps Gear steps,
+five at once beside other runs, 6 to 9.5 minutes each). ff at 85 C with low
+supplies is no longer a crossing, because it is the locked ff_hot corner.
+Every row is met at every crossing:
 
 .. list-table::
    :header-rows: 1
@@ -541,45 +542,67 @@ quiescent benches ran at all five crossings:
      - Slowest bias node
      - envelope_tau_ns
      - Quiescent power
+     - Output P1dB
+     - AM-PM
+     - Peak Vds
+     - imd3_est_dbc
    * - ff, 85 C, high supplies
-     - 26.8 dB
-     - 155
+     - 26.9 dB
+     - 145
      - 29.9 ns
      - 6.2 ns
-     - 92.6 mW
+     - 90.6 mW
+     - 16.31 dBm
+     - 0.79 deg
+     - 1.53 V
+     - -32.3 dBc
    * - ss, 85 C, high supplies
-     - 28.2 dB
-     - 100
+     - 28.3 dB
+     - 90
      - 41.9 ns
      - 7.7 ns
-     - 81.3 mW
+     - 78.0 mW
+     - 17.50 dBm
+     - 0.19 deg
+     - 1.60 V
+     - -30.7 dBc
    * - ss, -40 C, high supplies
-     - 30.4 dB
-     - 100
+     - 30.5 dB
+     - 93
      - 36.0 ns
      - 7.0 ns
-     - 74.5 mW
+     - 75.4 mW
+     - 17.80 dBm
+     - 0.40 deg
+     - 1.70 V
+     - -30.9 dBc
    * - ff, -40 C, high supplies, high passives
      - 33.3 dB
-     - 96
+     - 91
      - 35.7 ns
      - 6.7 ns
-     - 92.2 mW
+     - 88.3 mW
+     - 15.83 dBm
+     - 0.09 deg
+     - 1.42 V
+     - -28.6 dBc
    * - ss, 85 C, low supplies, low passives
-     - 25.6 dB
-     - 68
+     - 25.7 dB
+     - 61
      - 30.8 ns
      - 6.5 ns
-     - 56.0 mW
+     - 56.3 mW
+     - 16.70 dBm
+     - 1.20 deg
+     - 1.50 V
+     - -29.1 dBc
 
-B1 stayed positive at every crossing. The ramps ran five at once beside a
-whole CI run and other benches, with ten to twelve processes on the eight
-cores, and four of the five passed the bench's 45-minute limit and gave no
-figure. The one that finished, ff at -40 C with high supplies and high
-passives, reads an output P1dB of 15.96 dBm, PAE 28.3 %, peak Vds 1.44 V and
-imd3_est_dbc -28.9 dBc. The ramps at ff, 85 C with high supplies and at ss,
-85 C with low supplies and low passives, the two that missed before, were not
-run again on a quiet machine, so both stay in the pending list.
+B1 stayed positive at every crossing. The two crossings that missed output
+P1dB with the fixed bias, ff at 85 C with high supplies (13.3 dBm then) and ss
+at 85 C with low supplies and low passives (13.8 dBm), now give 16.31 and
+16.70 dBm, so neither stands in the pending list any more. An earlier attempt
+on this design, before the diodes' resistance was zeroed, had four of the five
+ramps pass the bench's 45-minute limit on a loaded machine.
 
 Slow quiescent bench on the extracted core
 ------------------------------------------
@@ -1113,36 +1136,56 @@ time from a 5 uA step of current drawn from the mirror node to 63 % of the main
 gate's move. 5 uA is about two thirds of the detector's mean current at P1dB at
 ff_hot.
 
-Ramps at tt with and without the boost, on 5 ps Gear steps on the schematic, one
-``signoff sim`` run each. The first detector (0.6 V offset, 24 fingers, no
-cascode, a mirror of 11) is the one measured; the final detector boosts tt less.
+Ramps at tt with and without the boost, one ``signoff sim`` run each. The first
+detector (0.6 V offset, 24 fingers, no cascode, a mirror of 11) was measured on
+5 ps Gear steps on the schematic, with the p-well diodes' series resistance in
+place. The final detector was measured at commit 16cf335 (10 ps Gear steps,
+that resistance zeroed, extracted driver, linearizer and bias); "without" is the
+same netlist with the pa_envbias instance taken out of a scratch copy of pa.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure at tt
-     - Without the boost
-     - With the first detector
+     - Without the boost (first)
+     - First detector
+     - Without the boost (final)
+     - Final detector
    * - Output P1dB
      - 16.39 dBm
      - 17.30 dBm
+     - 16.377 dBm
+     - 16.870 dBm
    * - PAE at P1dB
      - 35.3 %
      - 38.8 %
+     - 35.10 %
+     - 37.08 %
    * - imd3_est_dbc
      - -30.66 dBc
      - -30.38 dBc
+     - -31.045 dBc
+     - -30.789 dBc
    * - Main gate's rise to P1dB
      - -0.4 mV
      - 22.7 mV
+     - -0.2 mV
+     - 9.2 mV (5 ps run)
 
-That detector cost 0.28 dB of imd3_est_dbc and gained 3.5 points of PAE. At
-ff_hot it gave 14.66 dBm of output P1dB with the gate rising 47.8 mV. Against
-the landed fixed bias (1 kohm isolation resistor and a four-finger replica,
--31.0 dBc on the schematic and -30.81 dBc on the extracted core in the CI run
-of commit 51adf75) the netlist without the boost is itself 0.2 to 0.3 dB
-worse, so the bias network's change moved part of it. The whole CI run quoted
-in the README gives the final detector's figures at every corner.
+The final detector costs 0.26 dB of imd3_est_dbc at tt, inside the 0.3 dB that
+the plan allows, and gains 2.0 points of PAE. At ff_hot its ramp (5 ps Gear,
+extracted, commit 16cf335's benches before the step change) gives 14.165 dBm of
+output P1dB with the main gate rising 34.3 mV: 0.17 dB above the limit.
+
+A larger boost mirror was tried for more margin at ff_hot: 20 outputs in place
+of 14, with the standing current's return scaled to match (scratch copy of
+pa_envbias, 10 ps Gear, extracted, one ``signoff sim`` ramp each). It raised
+output P1dB at ff_hot to 15.439 dBm (the gate rising 82.5 mV) and kept
+envelope_tau_ns at 8.27 ns at ss_hot, but at tt the gate rose 15.9 mV and
+imd3_est_dbc read -30.542 dBc, 0.50 dB worse than without the boost, past the
+plan's 0.3 dB. The mirror stays at 14, the largest tried that keeps tt within
+the plan; sizes between 14 and 20 were not run. The thin margin at ff_hot is
+listed in the datasheet's limits of use.
 
 Power-down
 ----------
@@ -1342,10 +1385,27 @@ diodes taken out, and 2.1 with only the series resistance of the four p-well
 diodes set to zero, and ran 5.8 times faster (48.7 s against 8.4 s). That
 resistance, about an ohm against 0.75 pF, is the 0.7 ps mode that the pd and
 function benches had met in power-down; under drive, Newton's iterations do not
-settle on its internal node. It is now zeroed in every transient deck of the
-whole PA (ramp, constant drive, two tones, quiescent), as in the pd and function
-benches. A 300 ns tone at -3 dBm available, past P1dB, at tt on the schematic
-moved by 0.008 dB and 0.07 degrees when it was zeroed. The AC benches keep it.
+settle on its internal node. A 300 ns tone at -3 dBm available, past P1dB, at tt
+on the schematic moved by 0.008 dB and 0.07 degrees when it was zeroed.
+
+The resistance also spoils the operating point. An ``op`` of the quiescent
+deck at ff_hot (extracted bias, run by hand with signoff's header and
+.spiceinit) gave the four stacked main devices 11.890, 12.003, 12.229 and
+12.569 mA of drain current in the one solution, though they are in series, and
+zero-volt probes in series with the well diodes read 16 to 180 pA. VDDPA's
+current was 12.76 mA, and 12.68 mA when the probes were added. With the
+resistance zeroed the four devices carry 11.900 mA to within a nanoampere and
+VDDPA 12.09 mA. The stack's gate voltages are the same in both; the stack nodes
+moved by 0.9 to 4.3 mV. The quiescent bench's transient had read 11.91 mA of
+VDDPA with the resistance and reads 12.09 mA without it.
+
+The resistance is therefore zeroed in every deck of the whole PA: the
+transients (ramp, constant drive, two tones, quiescent), as the pd and function
+benches already did, and the sparam and bias benches, whose small-signal runs
+stand on the operating point. Zeroed, the sparam bench reads 27.493 dB at tt,
+22.902 dB at ff_hot and 32.545 dB at ff_cold (``signoff sim``, extracted,
+against 27.47, 22.80 and 32.49 dB in the CI run of commit d40cea5), and the bias
+bench's slowest node at ss_hot is unchanged at 42.39 ns.
 
 With the resistance zeroed, the whole ramp at tt (extracted driver, linearizer
 and bias, ``signoff sim signoff/pa.toml ramp --corner tt``) took 13.6 minutes
