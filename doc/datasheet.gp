@@ -2,7 +2,7 @@
 # folders holding CORNER/ramp_curve.dat and CORNER/sparam.dat), output (a folder)
 # and source (a line naming the run).
 
-corners = "tt ss_hot ss_cold ff_cold"
+corners = "tt ss_hot ss_cold ff_cold ff_hot"
 curve(corner) = sprintf("%s/%s/ramp_curve.dat", ramps, corner)
 sweep(corner) = sprintf("%s/%s/sparam.dat", sweeps, corner)
 
@@ -19,6 +19,7 @@ set output output . "/gain.png"
 set title "Gain against output power, every corner"
 set xlabel "Output power (dBm)"
 set ylabel "Gain (dB)"
+set key bottom right
 plot for [corner in corners] curve(corner) using 2:3 title corner lw 1.5
 
 # AM-PM AGAINST OUTPUT POWER
@@ -26,6 +27,7 @@ plot for [corner in corners] curve(corner) using 2:3 title corner lw 1.5
 set output output . "/ampm.png"
 set title "Output phase against output power, every corner"
 set ylabel "Phase change from -21 dBm input (deg)"
+set key top left
 do for [corner in corners] {
     stats curve(corner) using 4 every ::0::0 name "first_" . corner nooutput
 }

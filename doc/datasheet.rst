@@ -18,13 +18,8 @@ Results
 -------
 
 The results table below comes from one whole CI run, ``bash .ci/run`` in a
-clean clone of commit 51adf75, of the design before its second phase (the
-envelope bias, the power-down, the fifth corner ff_hot and the ramps that end
-past their own P1dB). It has not been made again for the present design,
-because no whole run of the final commit was made in the round that changed
-it. The README's results section gives that round's figures, each with the run
-that made it, and the figures in this datasheet that belong to the present
-design name their runs. The source column says what was simulated:
+clean clone of commit 1db7b31 with an empty HOME, at all five corners. The
+source column says what was simulated:
 
 - *extracted core*: the driver, linearizer and bias from their extracted
   layouts (capacitance only, parallel devices merged), the main stage, matches
@@ -74,18 +69,22 @@ design name their runs. The source column says what was simulated:
 
 .. include:: results.rst
 
-In that run every row is met. The stretch row s11 is met at -10.01 dB, and the stretch row
-ampm_halved is missed (0.40): the PA without the linearizer reads 0.36 deg of
-AM-PM against 0.90 deg with it. The rows marked with samples give the worst of
-their fixed-seed mismatch samples at tt. The specification holds PAE,
-quiescent power and IMD3 at tt only.
+In that run every row is met, and both configurations end in SIGNOFF PASS. The
+stretch row s11 is missed at -9.995 dB, and the stretch row ampm_halved is
+missed (0.14): the PA without the linearizer reads 0.11 deg of AM-PM against
+0.78 deg with it. The rows marked with samples give the worst of their
+fixed-seed mismatch samples at tt. The specification holds PAE, quiescent
+power and IMD3 at tt only; pd_current, twotone, envelope_tau, replica_ripple,
+gate_shift, bias_tau, gain_ceiling and pd_vds are the project's own rows.
 
 P1dB, AM-PM and PAE come from one transient whose input rises 0.4 dB every
-100 ns from -21 dBm available until 4 dB past that corner's own input P1dB.
-AM-PM is the peak-to-peak output phase from -20 dBm input up to input P1dB.
-IMD3 is taken on the model with two tones 4 MHz apart, each 6 dB below the
-output P1dB. The model is memoryless, so the twotone bench holds it at tt
-against a two-tone on the transistors, where the envelope bias's memory shows.
+100 ns from -21 dBm available until 4 dB past that corner's own input P1dB,
+on Gear steps of at most 10 ps. AM-PM is the peak-to-peak output phase from
+-20 dBm input up to input P1dB. IMD3 is taken on the model with two tones 4 MHz
+apart, each 6 dB below the output P1dB. The model is memoryless, so the twotone
+bench holds it at tt against a two-tone on the transistors, where the envelope
+bias's memory shows: -30.50 dBc on the transistors against -30.80 dBc on the
+model.
 
 The benches print more than the rows hold. From the same run:
 
@@ -97,60 +96,92 @@ The benches print more than the rows hold. From the same run:
      - ss_hot
      - ss_cold
      - ff_cold
+     - ff_hot
      - Source
    * - Input P1dB
-     - -9.78 dBm
-     - -10.50 dBm
-     - -11.13 dBm
-     - -15.50 dBm
+     - -9.55 dBm
+     - -10.43 dBm
+     - -11.19 dBm
+     - -15.65 dBm
+     - -7.61 dBm
      - extracted core
    * - PAE at P1dB
-     - 35.5 %
-     - 30.1 %
-     - 36.9 %
-     - 23.9 %
+     - 37.1 %
+     - 31.6 %
+     - 37.2 %
+     - 24.4 %
+     - 26.2 %
      - extracted core
    * - Least Vds of a stacked device at P1dB
      - 0.16 V
      - 0.19 V
      - 0.13 V
-     - 0.24 V
+     - 0.23 V
+     - 0.17 V
      - extracted core
    * - Peak Vsg of MP over the ramp
-     - 1.29 V
+     - 1.30 V
      - 1.22 V
-     - 1.41 V
-     - 1.37 V
+     - 1.40 V
+     - 1.30 V
+     - 1.22 V
+     - extracted core
+   * - Main gate's rise from the envelope bias, at P1dB
+     - 9.4 mV
+     - 5.9 mV
+     - 0.7 mV
+     - 0.8 mV
+     - 34.2 mV
      - extracted core
    * - imd3_dbc, two tones on the model
-     - -30.96 dBc
-     - -30.63 dBc
-     - -30.78 dBc
-     - -28.61 dBc
+     - -30.80 dBc
+     - -30.50 dBc
+     - -30.92 dBc
+     - -28.45 dBc
+     - -31.81 dBc
      - model
    * - imd3_est_dbc, from the ramp bench's own tables
-     - -30.81 dBc
-     - -30.62 dBc
-     - -30.94 dBc
-     - -28.55 dBc
+     - -30.79 dBc
+     - -30.48 dBc
+     - -30.90 dBc
+     - -28.46 dBc
+     - -31.81 dBc
      - extracted core
    * - Gain error of the model
+     - 0.006 dB
+     - 0.006 dB
      - 0.005 dB
-     - 0.001 dB
-     - 0.016 dB
-     - 0.002 dB
+     - 0.004 dB
+     - 0.008 dB
      - model against the extracted core
    * - Phase error of the model
-     - 0.04 deg
-     - 0.01 deg
-     - 0.06 deg
-     - 0.05 deg
+     - 0.017 deg
+     - 0.015 deg
+     - 0.017 deg
+     - 0.017 deg
+     - 0.013 deg
      - model against the extracted core
+   * - Function gain 1 us after PD falls
+     - 27.30 dB
+     - 26.29 dB
+     - 27.80 dB
+     - 30.47 dB
+     - 22.55 dB
+     - extracted core
+   * - Gain in power-down, same bench
+     - -87.6 dB
+     - -87.8 dB
+     - -87.4 dB
+     - -88.1 dB
+     - -87.1 dB
+     - extracted core
 
-IMD3 at ff_cold, -28.6 dBc, is worse than at tt, where the specification holds
-it. The two IMD3 figures differ only in the ramp they come from: the model
-bench runs its own ramp on 10 ps trapezoidal steps, the ramp bench on 5 ps
-Gear steps.
+IMD3 at ff_cold, -28.5 dBc, is worse than at tt, where the specification holds
+it. The two IMD3 figures differ
+only in the ramp they come from: the model bench runs its own ramp on 10 ps
+trapezoidal steps, the ramp bench on 10 ps Gear steps. The main gate's rise is
+the envelope bias at work: largest at ff and 85 C, where the fixed bias lacks
+expansion, and under a millivolt at -40 C.
 
 Typical curves
 --------------
@@ -160,8 +191,8 @@ Typical curves
 .. image:: plots/pae.png
 .. image:: plots/sparam.png
 
-The small-signal gain peaks well below the carrier, near 560 MHz (34.4 dB at tt
-and 39.0 dB at ff_cold), and falls about 0.03 dB/MHz through 836.5 MHz, so the
+The small-signal gain peaks well below the carrier, near 560 MHz (34.2 dB at tt
+and 38.8 dB at ff_cold in the CI run of commit 1db7b31), and falls about 0.03 dB/MHz through 836.5 MHz, so the
 band from 824 to 849 MHz sees about 0.7 dB of gain slope. K stays above 1 and
 B1 positive from 50 MHz to 6 GHz at every corner, so the peak is not an
 instability, but the filtering ahead of the PA must take care of signals near
@@ -241,7 +272,7 @@ gain row 1 us after that, with a -15 dBm carrier throughout. The pd bench powers
 up with PD high and no input and reads the currents and the stack's Vds once
 every node has settled, a second time with VDD at 0 and VDDPA at 3.6 V.
 
-.. list-table:: Power-down, ``signoff sim signoff/pa.toml pd`` at commit f3b0f1c, extracted bias, before the envelope bias
+.. list-table:: Power-down, pd bench in the CI run of commit 1db7b31, extracted bias
    :header-rows: 1
 
    * - Corner
@@ -265,16 +296,13 @@ every node has settled, a second time with VDD at 0 and VDDPA at 3.6 V.
      - 0.990 V
      - 4.20 uA
    * - ff_hot
-     - 5.23 uA
+     - 5.24 uA
      - 0.901 V
      - 3.98 uA
 
-With the envelope bias added the pd bench reads 5.19 uA at tt and 6.63 uA at
-ff_cold, and the same largest Vds (schematic bias, one run a corner). The
-function bench's gain 1 us after PD falls, with the envelope bias, is 27.31 dB
-at tt and 27.80 dB at ss_cold (``signoff sim``, commit 1ac1499) and 26.25,
-30.48 and 22.37 dB at ss_hot, ff_cold and ff_hot (CI run of commit d40cea5,
-core).
+The function bench's gain 1 us after PD falls and its gain in power-down, in
+the same run, are in the further figures above. The quiescent bench reads
+66.6 mW at tt with PD low (12.28 mA in the main stage).
 
 Application circuit
 -------------------
@@ -348,28 +376,30 @@ from its own ramp on the extracted core, one row per 0.05 dB of drive from
 -21 dBm to where that ramp ended.
 It is a quasi-static model: it has no memory, no frequency response and no
 harmonics, and it holds only over the span of the ramp. Against a
-constant-drive transient 3 dB below input P1dB it agrees within 0.016 dB and
-0.06 deg at every corner (results above).
+constant-drive transient 3 dB below input P1dB it agrees within 0.008 dB and
+0.017 deg at every corner (results above).
 
 Limits of use
 -------------
 
-- The two corner crossings that missed output P1dB with the fixed bias (ff at
-  85 C with high supplies, ss at 85 C with low supplies and low passives) have
-  not been shown to meet with the envelope bias: their ramps passed the
-  bench's time limit on a loaded machine. They stand in ``signoff/pending``.
-  ff at 85 C with low supplies is the locked ff_hot corner.
+- Output P1dB at ff_hot is 14.15 dBm, 0.15 dB above the limit, in the CI run
+  of commit 1db7b31. A larger boost mirror gave 15.44 dBm there but cost
+  0.5 dB of IMD3 at tt (design notes, "Envelope-following main bias"). The
+  main stage and the envelope bias are still schematics; their layouts are
+  open (signoff/pending), and their parasitics may move this figure.
+- The five corner crossings that ``make crossings`` runs meet every row
+  (design notes, "Corner crossings with the envelope bias"). Output P1dB there
+  is 15.8 to 17.8 dBm.
 - The linearizer does not halve AM-PM. The PA without it reads less AM-PM than
-  the PA with it, so VLIN sits on the over-correcting side.
-- S11 at tt is -9.995 dB on the present design (CI run of commit d40cea5), just
-  outside the stretch row's -10 dB, and the small-signal gain peaks near
-  560 MHz, 7 dB above its in-band value (see the typical curves).
-- IMD3 with the envelope bias is about 0.5 dB worse on the transistors than on
-  the memoryless model at tt (twotone bench with the first detector, design
-  notes), and was -28.6 dBc at ff_cold on the fixed bias.
+  the PA with it (0.11 against 0.78 deg at tt), so VLIN sits on the
+  over-correcting side.
+- S11 at tt is -9.995 dB, just outside the stretch row's -10 dB, and the
+  small-signal gain peaks near 560 MHz, 7 dB above its in-band value (see the
+  typical curves).
+- IMD3 with the envelope bias is 0.30 dB worse on the transistors than on the
+  memoryless model at tt (twotone row), and -28.5 dBc on the model at ff_cold.
 - Each stacked device is designed for a peak Vds under 2.0 V at P1dB. Drive
-  beyond P1dB, and drive past each ramp's end, 4 dB past its own P1dB, was not
-  characterised.
+  beyond each ramp's end, 4 dB past its own P1dB, was not characterised.
 - The matches assume a 50 ohm source and load. No load mismatch, ESD or
   package was simulated.
 
@@ -382,7 +412,7 @@ Drawn core
 
 The pictures are KLayout renderings of the GDS that ``make layout`` draws, made
 by ``make plots``. The drawn cells take 11183 um2 (driver), 22555 um2
-(linearizer) and 8965 um2 (bias). DRC is clean in KLayout and Magic and LVS
+(linearizer) and 24607 um2 (bias). DRC is clean in KLayout and Magic and LVS
 matches all three (signoff/core.toml in the same CI run).
 
 The results table is written by ``make results`` (``doc/results.tcl``) from the

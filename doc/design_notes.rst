@@ -1455,3 +1455,18 @@ deck, extracted core, runs side by side with others):
 AM-PM moves by 0.015 deg at most, well inside the 0.1 deg that the plan
 allows, so the ramp bench and the linearizer comparison now take Gear steps of
 10 ps.
+
+Steps of 20 ps were tried next, on the same benches (``signoff sim`` with a
+scratch copy of the deck, four ramps side by side). They took 2.9 to 4.7
+minutes a ramp, half of 10 ps, but against 10 ps (the CI run of commit 1db7b31)
+they moved P1dB by -0.013 dB at tt, -0.047 dB at ff_cold, +0.001 dB at ss_hot
+and -0.058 dB at ff_hot, and AM-PM by at most 0.016 deg. The plan keeps a
+longer step only where P1dB moves less than 0.05 dB. At ff_hot, where P1dB has
+0.15 dB of margin, it moved more, so the ramps keep 10 ps.
+
+The whole CI run of commit 1db7b31 (clean clone, empty HOME, 8 cores) then
+took 39.9 minutes and 168 CPU minutes, against over 120 minutes before. The pa
+benches took 24 minutes and its faults 12 more, most of them the 48-finger
+mirror's model bench, whose own ramp runs to a higher P1dB. Both figures are
+above the aims of 30 minutes and 150 CPU minutes, and stand in the pending
+list.

@@ -127,7 +127,10 @@ foreach configuration {pa core} {
         set cells {}
         if {[dict get $row samples] > 0} {
             append label " ([dict get $row samples] samples)"
-            set cells [list "[worst_sample $row $pairs] (worst sample)" "" "" ""]
+            set cells [list "[worst_sample $row $pairs] (worst sample)"]
+            foreach corner [lrange $corners 1 end] {
+                lappend cells ""
+            }
         } else {
             # A row holds at every corner unless it names its own.
             set expected $corners

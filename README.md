@@ -17,29 +17,36 @@ Every block is a hand-written SPICE subcircuit in `cells/`. The driver, lineariz
 
 ## Results
 
-The design changed in this round (an envelope-following main bias, a real power-down, ramps that end past their own P1dB, a fifth corner, ff_hot, and a transistor two-tone bench), and no whole clean-clone run of the final commit was made in the session that changed it. The figures below are what was run, each with its source. "CI d40cea5" is a whole `bash .ci/run` in a clean clone of commit d40cea5, with an empty HOME: `make test` gave 113 passed, 0 failed, signoff/core.toml passed DRC, LVS, extraction and its layout fault, and its function row failed at tt and ss_cold, where the function bench passed its 30-minute limit (the cause, and the fix in commit 1ac1499, are in the design notes, "Slow function bench after the power-down change"). Its pa run was still going when this was written, and only the benches listed below had finished. "sim" is a single `signoff sim signoff/pa.toml BENCH --corner CORNER` run, with the commit or state named. Every pa figure simulates the driver, linearizer and bias from their merged extractions (capacitance only) unless it says schematic; the main stage, envelope bias, matches and linearizer inductor are schematics.
+"CI 1db7b31" is a whole `bash .ci/run` in a clean clone of commit 1db7b31, with an empty HOME and a copy of the shared folder beside it, on 8 cores. It took 39.9 minutes and 168 minutes of CPU (10,092 s user, 75 s system), above the 30 minutes and 150 CPU minutes aimed at (see below). `make test` gave 113 passed, 0 failed. signoff/core.toml ended in SIGNOFF PASS: DRC, LVS and extraction of the drawn driver, linearizer and bias, the function row at all five corners on the drawn core, and its layout fault (a main-mirror finger left out) failing LVS. signoff/pa.toml ended in SIGNOFF PASS: all 24 spec items at all five corners, and its three planted faults each failing their row. The figures simulate the driver, linearizer and bias from their merged extractions (capacitance only); the main stage, the envelope bias, the matches and the linearizer inductor are schematics (their layouts stand in signoff/pending). The datasheet (`doc/datasheet.rst`) has every corner's figure from the same run.
 
-| Row | Limit | Figure | Source |
-|---|---|---|---|
-| gain (S21 at 836.5 MHz) | at least 18 dB | 27.47 dB at tt, 22.80 dB at ff_hot (worst), 32.49 dB at ff_cold | CI d40cea5, all five corners |
-| stability_k, stability_b1 | above 1, above 0 | K at least 85.9 (ff_cold), B1 at least 0.0098 | CI d40cea5, all five corners |
-| gain_ceiling (own row) | at most 35 dB | 32.49 dB (ff_cold) | CI d40cea5 |
-| s11 (stretch) | at most -10 dB | -9.995 dB at tt, missed, printed | CI d40cea5 |
-| function (gain 1 us after PD falls) | at least 18 dB | 26.25 (ss_hot), 30.48 (ff_cold), 22.37 dB (ff_hot); 27.31 (tt) and 27.80 dB (ss_cold) after the fix | CI d40cea5, core; sim at 1ac1499 for tt and ss_cold |
-| p1db | at least 14 dBm | 15.09 dBm at ff_cold with the final detector; 14.66 dBm at ff_hot, 17.30 dBm at tt and 15.97 dBm at ss_cold with the first detector (design notes) | CI d40cea5 for ff_cold; sim, schematic for the others |
-| ampm | at most 6 deg | 1.89 deg at ff_hot, 1.20 deg at tt, first detector | sim, schematic |
-| vds_peak | at most 2.0 V | 1.38 V at ff_cold, final detector; 1.55 V at ss_cold, first detector | CI d40cea5 for ff_cold; sim, schematic |
-| pae at P1dB | at least 30 % | 38.8 % at tt, first detector | sim, schematic |
-| replica_ripple (own row) | at most 5 % | 4.42 % at ff_cold, final detector; 2.95 % at tt, 4.24 % at ff_hot, first detector | CI d40cea5 for ff_cold; sim, schematic |
-| envelope_tau (own row) | at most 10 ns | 7.9 ns at ss_hot, the slowest corner | sim of the bias bench, schematic, final detector |
-| model_gain, model_phase | at most 0.5 dB, 1.5 deg | 0.009 dB, 0.018 deg at tt | sim, schematic, final detector |
-| imd3 (two tones on the model) | at most -30 dBc | -30.67 dBc at tt | sim, schematic, final detector |
-| twotone (own row) | at most 1 dB | 0.51 dB at tt (transistors -30.05 dBc, model -30.56 dBc), first detector | sim, schematic |
-| quiescent_power | at most 100 mW | 65.5 mW at tt | sim, schematic, first detector |
-| pd_current (own row) | at most 10 uA | 5.10 uA at tt | sim at f3b0f1c, before the envelope bias; 5.19 uA with it (schematic) |
-| pd_vds (own row) | at most 2.0 V | 0.99 V (ff_cold) | sim at f3b0f1c; 0.99 V with the envelope bias (schematic) |
+| Row | Limit | Worst corner's figure (CI 1db7b31) |
+|---|---|---|
+| gain (S21 at 836.5 MHz) | at least 18 dB | 22.90 dB at ff_hot; 27.49 dB at tt |
+| gain_ceiling (own row) | at most 35 dB | 32.55 dB at ff_cold |
+| stability_k, stability_b1 | above 1, above 0 | K 82.3 at ff_cold; B1 0.0097 at ss_cold |
+| p1db | at least 14 dBm | 14.15 dBm at ff_hot; 16.87 dBm at tt |
+| vds_peak | at most 2.0 V | 1.51 V at ss_cold |
+| junction | at most 0.1 V | -0.13 V at ss_cold |
+| ampm | at most 6 deg | 1.33 deg at ff_hot; 0.78 deg at tt |
+| pae (tt) | at least 30 % | 37.1 % |
+| function, function_typical | at least 18 dB | 22.55 dB at ff_hot; 27.30 dB at tt (also on the drawn core, signoff/core.toml) |
+| quiescent_power (tt) | at most 100 mW | 66.6 mW; 72.5 mW in the worst of 8 mismatch samples |
+| gain_mismatch (tt, 16 samples) | at least 18 dB | 26.52 dB |
+| model_gain, model_phase | at most 0.5 dB, 1.5 deg | 0.008 dB at ff_hot, 0.017 deg at ss_cold |
+| imd3 (tt, two tones on the model) | at most -30 dBc | -30.80 dBc |
+| twotone (own row, tt) | at most 1 dB | 0.30 dB (transistors -30.50 dBc, model -30.80 dBc) |
+| bias_tau (own row) | at most 50 ns | 42.4 ns at ss_hot |
+| envelope_tau (own row) | at most 10 ns | 7.9 ns at ss_hot |
+| gate_shift (own row) | at most 10 mV | 0.20 mV at ff_hot |
+| replica_ripple (own row) | at most 5 % | 4.41 % at ff_cold, 4.22 % at ff_hot |
+| pd_current (own row, tt) | at most 10 uA | 5.10 uA (6.51 uA at ff_cold, printed) |
+| pd_vds (own row) | at most 2.0 V | 0.99 V at ff_cold |
+| s11 (stretch, tt) | at most -10 dB | -9.995 dB, missed, printed |
+| ampm_halved (stretch, tt) | at least 2 | 0.14, missed, printed |
 
-"First detector" is the envelope bias as it stood before the last change to its detector (a 0.6 V threshold offset, 24 fingers and no cascode), which boosted tt more than the final one; the final detector's ramps were started in CI d40cea5 and were not finished when this was written. The mismatch rows (gain_mismatch, quiescent_mismatch), the linearizer comparison and the ramps at every corner of the final design were not run outside that CI run. Of the planted faults, the gate-damping slip read 40.9 dB at ff_cold against the 35 dB ceiling and the power-down ladder slip 2.13 to 3.22 V against 2.0 V (sims on patched copies); the main-mirror layout slip failed LVS in CI d40cea5; the 48-finger main mirror was not run against the imd3 row with the envelope bias.
+The planted faults in that run: the missing gate-damping resistor read above the 35 dB gain ceiling at ff_cold, the 48-finger main mirror failed the imd3 row, and the missing power-down hold ladder failed pd_vds. `make crossings` (design notes, "Corner crossings with the envelope bias") meets every row at the five corner crossings.
+
+Cost. The whole run is longer than aimed at. In it the pa sign-off took 24 minutes for its benches and 12 minutes for its faults, of which the 48-finger mirror's model bench took 12 (its own ramp runs past a higher P1dB); the core took 8 minutes with the tests and the layout. From the run folders' times (one thread a ngspice run), the ramp bench took 42 minutes over its five corners, the model bench 46 (its own ramp and a constant drive at each), the linearizer comparison two side-by-side runs of 10 minutes, the twotone bench 12 minutes with three runs side by side for part of it, and the function benches of pa and core 27 minutes over their ten runs. A ramp on 20 ps steps halves the ramp's cost, but against 10 ps it moved P1dB by 0.013 dB at tt and 0.058 dB at ff_hot, where the margin is 0.15 dB; the plan keeps a longer step only where P1dB moves less than 0.05 dB, so the ramps keep 10 ps (design notes, "Slower transients in the second phase"). The cost stands as an open item in signoff/pending.
 
 ## Ports
 
@@ -64,7 +71,7 @@ signoff run signoff/pa.toml     # every bench at every corner, held to the speci
 signoff run signoff/core.toml   # DRC, LVS and extraction of the drawn core, and the PA around it
 ```
 
-`bash .ci/run` does all four, as CI does, after installing the distribution packages it uses (tcl, make, iverilog), and then prints the open items. `make ramp` runs the compression ramp at the typical corner alone, and `make crossings` runs the benches at the corner crossings that CI leaves out (about 25 minutes on 8 cores). `make plots` makes the datasheet's pictures in `doc/plots/`: the drawn cells with KLayout (`$PYTHON_EXE` must have the klayout module), and the curves with gnuplot (Debian's gnuplot-nox) from a `signoff sim` of the ramp and sparam benches at every corner, about 15 minutes on 8 cores.
+`bash .ci/run` does all four, as CI does, after installing the distribution packages it uses (tcl, make, iverilog), and then prints the open items. `make ramp` runs the compression ramp at the typical corner alone, and `make crossings` runs the benches at the corner crossings that CI leaves out (about 12 minutes on 8 cores at commit 16cf335). `make plots` makes the datasheet's pictures in `doc/plots/`: the drawn cells with KLayout (`$PYTHON_EXE` must have the klayout module), and the curves with gnuplot (Debian's gnuplot-nox) from a `signoff sim` of the ramp and sparam benches at every corner (the five ramps run side by side, 6 to 10 minutes each in CI 1db7b31), or with `RUN=` from the ramp and sparam folders of a whole run, as the committed curves were made from CI 1db7b31.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
 
@@ -74,7 +81,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 |---|---|
 | `cells/` | one subcircuit a block, and the top levels `pa` and `pa_nolin` |
 | `layout/` | one Magic Tcl script a drawn cell, the merged extraction and the picture script |
-| `benches/` | ngspice decks (sparam, bias, ramp, quiescent, function, pd) and their Tcl post scripts, the linearizer comparison, a Tcl command that runs two ramps side by side, the model bench, a Tcl command that runs a ramp, a constant drive and the model, and the twotone bench, which runs a ramp, the model and three transistor two-tones side by side (the last two share `benches/envelope_runs.tcl`) |
+| `benches/` | ngspice decks (sparam, bias, ramp, quiescent, function, pd) and their Tcl post scripts, the linearizer comparison, a Tcl command that runs two ramps side by side, the model bench, a Tcl command that runs a ramp, a constant drive and the model, and the twotone bench, which runs a ramp, the model and three transistor two-tones side by side (these three share the run procedures of `benches/envelope_runs.tcl`) |
 | `model/` | the complex-envelope model, the runner that the model and twotone benches drive, and its self-checking testbench |
 | `tcl/pameas/` | the measurement package: raw-file reader, per-cycle fundamental, P1dB, AM-PM, PAE, worst pick, gate mean shift, ripple ratio, ramp reach, wake-up time, two-tone IMD3 from AM-AM and AM-PM tables, settled gain and phase, phase wrap, tone extraction, the least-squares fit of two tones and their mixing products, and the model's table and sample files |
 | `tests/` | tcltest cases for the measurement and the model, the model's known, truncated and garbled tables in `tests/cases/model/`, a deck of known two tones, planted faults in `tests/faults/` |
