@@ -38,7 +38,9 @@ altermod @x1.xmain.xdwell3:diodeint[rs]=0
 altermod @x1.xmain.xdwell4:diodeint[rs]=0
 set filetype=binary
 let step = 1/(836.5e6*32)
-tran $&step 1.31u 0 10p uic
+* Steps of at most 20 ps: against 10 ps at tt the gain moved by 0.017 dB and
+* every wake-up time by under 0.1 ns, and the run took half as long.
+tran $&step 1.31u 0 20p uic
 write function.raw
 
 * SUPPLY CURRENTS IN POWER-DOWN

@@ -1470,3 +1470,10 @@ benches took 24 minutes and its faults 12 more, most of them the 48-finger
 mirror's model bench, whose own ramp runs to a higher P1dB. Both figures are
 above the aims of 30 minutes and 150 CPU minutes, and stand in the pending
 list.
+
+The function benches of pa and core, ten runs of 1.31 us, took 27 of those CPU
+minutes. Their steps of at most 10 ps were raised to 20 ps: ``signoff sim`` of
+the bench read 27.288 dB at tt (a hand run of the CI deck), 22.529 dB at
+ff_hot and 27.786 dB at ss_cold, against 27.305, 22.546 and 27.802 dB on 10 ps
+in the CI run of commit 1db7b31, with every wake-up time the same to 0.1 ns, in
+half the time. The function rows hold 18 dB.
