@@ -18,7 +18,7 @@ Results
 -------
 
 The results table below comes from one whole CI run, ``bash .ci/run`` in a
-clean clone of commit 1db7b31 with an empty HOME, at all five corners. The
+clean clone of commit d158ac0 with an empty HOME, at all five corners. The
 source column says what was simulated:
 
 - *extracted core*: the driver, linearizer and bias from their extracted
@@ -162,11 +162,11 @@ The benches print more than the rows hold. From the same run:
      - 0.013 deg
      - model against the extracted core
    * - Function gain 1 us after PD falls
-     - 27.30 dB
-     - 26.29 dB
-     - 27.80 dB
-     - 30.47 dB
-     - 22.55 dB
+     - 27.29 dB
+     - 26.27 dB
+     - 27.79 dB
+     - 30.45 dB
+     - 22.53 dB
      - extracted core
    * - Gain in power-down, same bench
      - -87.6 dB
@@ -192,7 +192,7 @@ Typical curves
 .. image:: plots/sparam.png
 
 The small-signal gain peaks well below the carrier, near 560 MHz (34.2 dB at tt
-and 38.8 dB at ff_cold in the CI run of commit 1db7b31), and falls about 0.03 dB/MHz through 836.5 MHz, so the
+and 38.8 dB at ff_cold in the CI run of commit d158ac0), and falls about 0.03 dB/MHz through 836.5 MHz, so the
 band from 824 to 849 MHz sees about 0.7 dB of gain slope. K stays above 1 and
 B1 positive from 50 MHz to 6 GHz at every corner, so the peak is not an
 instability, but the filtering ahead of the PA must take care of signals near
@@ -272,7 +272,7 @@ gain row 1 us after that, with a -15 dBm carrier throughout. The pd bench powers
 up with PD high and no input and reads the currents and the stack's Vds once
 every node has settled, a second time with VDD at 0 and VDDPA at 3.6 V.
 
-.. list-table:: Power-down, pd bench in the CI run of commit 1db7b31, extracted bias
+.. list-table:: Power-down, pd bench in the CI run of commit d158ac0, extracted bias
    :header-rows: 1
 
    * - Corner
@@ -383,7 +383,7 @@ Limits of use
 -------------
 
 - Output P1dB at ff_hot is 14.15 dBm, 0.15 dB above the limit, in the CI run
-  of commit 1db7b31. A larger boost mirror gave 15.44 dBm there but cost
+  of commit d158ac0. A larger boost mirror gave 15.44 dBm there but cost
   0.5 dB of IMD3 at tt (design notes, "Envelope-following main bias"). The
   main stage and the envelope bias are still schematics; their layouts are
   open (signoff/pending), and their parasitics may move this figure.

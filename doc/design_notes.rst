@@ -1477,3 +1477,11 @@ the bench read 27.288 dB at tt (a hand run of the CI deck), 22.529 dB at
 ff_hot and 27.786 dB at ss_cold, against 27.305, 22.546 and 27.802 dB on 10 ps
 in the CI run of commit 1db7b31, with every wake-up time the same to 0.1 ns, in
 half the time. The function rows hold 18 dB.
+
+The whole CI run of commit d158ac0, with that step, took 35.1 minutes and
+150.2 CPU minutes (149.0 user, 1.1 system). Its figures are those of commit
+1db7b31 to the last digit except the function rows, which moved by 0.013 to
+0.018 dB. The wall time is still above the 30 minutes aimed at: the pa benches
+take 22 minutes, because the twotone bench, whose ramp, tones and model run one
+after the other, starts among the last, and the faults 11 more, nearly all of
+them the 48-finger mirror's model bench.

@@ -222,7 +222,7 @@ The third review read the whole PA against the whole specification, with its
 own decks (series current probes in power-down, constant drive at ff and 85 C,
 a transistor two-tone at tt), and a reviewer with only the specification, the
 plan and the project read the plan's second phase. Its cases G1 to G11 follow.
-"CI 1db7b31" is the whole clean-clone CI run of commit 1db7b31 that the README
+"CI d158ac0" is the whole clean-clone CI run of commit d158ac0 that the README
 quotes; every figure below comes from it unless the cell names another run.
 
 .. list-table::
@@ -240,7 +240,7 @@ quotes; every figure below comes from it unless the cell names another run.
      - ff_hot joins the locked corners. pa_envbias raises the main gate's bias
        with the driver drain's swing, most at ff and 85 C.
      - Row p1db at all five corners: 14.15 dBm at ff_hot, the lowest (CI
-       1db7b31). ``make crossings`` at commit 16cf335: 15.83 to 17.80 dBm at
+       d158ac0). ``make crossings`` at commit 16cf335: 15.83 to 17.80 dBm at
        the five crossings, 16.31 dBm at ff, 85 C with high supplies (design
        notes).
    * - G2. Power-down leaves 0.6 to 1.4 mA flowing, part of it a solver state
@@ -250,12 +250,12 @@ quotes; every figure below comes from it unless the cell names another run.
        the stack. The pd bench checks VDDPA's current against its branches.
      - pd bench: project rows pd_current (tt, 5.10 uA) and pd_vds (every
        corner, 0.99 V at most), the planted fault no_pd_ladder failing pd_vds
-       (CI 1db7b31).
+       (CI d158ac0).
    * - G3. The linearizer adds AM-PM (ampm_halved 0.35 to 0.40).
      - risk
      - VLIN and MP set last, from pa_nolin's ramp with the final bias and
        matches.
-     - Stretch row ampm_halved (0.14, missed, CI 1db7b31), row ampm. Not
+     - Stretch row ampm_halved (0.14, missed, CI d158ac0), row ampm. Not
        done in this round.
    * - G4. The response is tuned 280 MHz below the carrier, and S11 meets its
        stretch row by 0.01 dB.
@@ -269,13 +269,13 @@ quotes; every figure below comes from it unless the cell names another run.
        two-tone at tt is held against the model.
      - Bias bench envelope_tau_ns (project row envelope_tau, every corner,
        7.9 ns at ss_hot at most). twotone bench (project row twotone, tt,
-       0.30 dB). Both CI 1db7b31.
+       0.30 dB). Both CI d158ac0.
    * - G6. The whole run is longer than the aim.
      - risk
      - Each ramp ends 4 dB past its own input P1dB. The twotone bench runs at
        tt only, on 10 ps trapezoidal steps.
-     - The time of the whole clean-clone run, in the README: 39.9 minutes
-       (CI 1db7b31), above the aim, and in the pending list.
+     - The time of the whole clean-clone run, in the README: 35.1 minutes
+       (CI d158ac0), above the aim, and in the pending list.
    * - G7. The envelope path cannot reach 10 ns at the replica's node, and the
        gate_shift row would no longer see a replica that rectifies.
      - serious
@@ -283,31 +283,31 @@ quotes; every figure below comes from it unless the cell names another run.
        isolation resistor and a twelve-finger replica. gate_shift now holds
        the driver gate's mean, and replica_ripple the carrier at VGM1.
      - Project rows envelope_tau, gate_shift and replica_ripple at every
-       corner (4.41 % at ff_cold at most, CI 1db7b31).
+       corner (4.41 % at ff_cold at most, CI d158ac0).
    * - G8. A detector on the main gate makes a positive loop.
      - serious
      - The detector senses the driver drain, upstream of the main gate.
-     - The ramp at every corner (row p1db), the twotone row (CI 1db7b31).
+     - The ramp at every corner (row p1db), the twotone row (CI d158ac0).
    * - G9. A boost strong enough for ff_hot breaks IMD3 at tt.
      - serious
      - The detector's threshold voltage is nearly constant over temperature,
        so it lies just under threshold at 85 C and well under it at -40 C.
      - Ramps at tt with and without the boost (design notes, commit
        16cf335): 0.26 dB of imd3_est_dbc and +2.0 points of PAE. Rows imd3
-       (-30.80 dBc), twotone and vds_peak at every corner (CI 1db7b31).
+       (-30.80 dBc), twotone and vds_peak at every corner (CI d158ac0).
    * - G10. The hold ladder cannot hold the stack while the active ladder still
        joins its taps, and VDD may be absent.
      - serious
      - A 3.6 V switch in each active-ladder resistor, the foot diode
        unswitched. VDD at 0 means power-down.
      - pd bench at every corner, with VDD at 0 and VDDPA at 3.6 V (CI
-       1db7b31: 3.2 to 4.2 uA from VDDPA).
+       d158ac0: 3.2 to 4.2 uA from VDDPA).
    * - G11. The second phase breaks the CPU budget.
      - risk
      - Ramps end at their own P1dB plus 4 dB. The twotone bench at tt on
        10 ps steps. The p-well diodes' series resistance, which held every
        transient at ten Newton iterations a time point, is zeroed, and the
        ramps take 10 ps Gear steps.
-     - The CPU time of the whole clean-clone run, in the README: 168 CPU
-       minutes (CI 1db7b31), above the 150 aimed at, and in the pending
-       list.
+     - The CPU time of the whole clean-clone run, in the README: 150.2 CPU
+       minutes (CI d158ac0), at the 150 aimed at, and in the pending list
+       with the wall time.

@@ -17,9 +17,9 @@ Every block is a hand-written SPICE subcircuit in `cells/`. The driver, lineariz
 
 ## Results
 
-"CI 1db7b31" is a whole `bash .ci/run` in a clean clone of commit 1db7b31, with an empty HOME and a copy of the shared folder beside it, on 8 cores. It took 39.9 minutes and 168 minutes of CPU (10,092 s user, 75 s system), above the 30 minutes and 150 CPU minutes aimed at (see below). `make test` gave 113 passed, 0 failed. signoff/core.toml ended in SIGNOFF PASS: DRC, LVS and extraction of the drawn driver, linearizer and bias, the function row at all five corners on the drawn core, and its layout fault (a main-mirror finger left out) failing LVS. signoff/pa.toml ended in SIGNOFF PASS: all 24 spec items at all five corners, and its three planted faults each failing their row. The figures simulate the driver, linearizer and bias from their merged extractions (capacitance only); the main stage, the envelope bias, the matches and the linearizer inductor are schematics (their layouts stand in signoff/pending). The datasheet (`doc/datasheet.rst`) has every corner's figure from the same run.
+"CI d158ac0" is a whole `bash .ci/run` in a clean clone of commit d158ac0, with an empty HOME and a copy of the shared folder beside it, on 8 cores. It took 35.1 minutes and 150.2 minutes of CPU (8,942 s user, 68 s system): about the 150 CPU minutes aimed at, and 5 minutes over the 30 minutes (see below). `make test` gave 113 passed, 0 failed. signoff/core.toml ended in SIGNOFF PASS: DRC, LVS and extraction of the drawn driver, linearizer and bias, the function row at all five corners on the drawn core, and its layout fault (a main-mirror finger left out) failing LVS. signoff/pa.toml ended in SIGNOFF PASS: all 24 spec items at all five corners, and its three planted faults each failing their row. The figures simulate the driver, linearizer and bias from their merged extractions (capacitance only); the main stage, the envelope bias, the matches and the linearizer inductor are schematics (their layouts stand in signoff/pending). The datasheet (`doc/datasheet.rst`) has every corner's figure from the same run.
 
-| Row | Limit | Worst corner's figure (CI 1db7b31) |
+| Row | Limit | Worst corner's figure (CI d158ac0) |
 |---|---|---|
 | gain (S21 at 836.5 MHz) | at least 18 dB | 22.90 dB at ff_hot; 27.49 dB at tt |
 | gain_ceiling (own row) | at most 35 dB | 32.55 dB at ff_cold |
@@ -29,7 +29,7 @@ Every block is a hand-written SPICE subcircuit in `cells/`. The driver, lineariz
 | junction | at most 0.1 V | -0.13 V at ss_cold |
 | ampm | at most 6 deg | 1.33 deg at ff_hot; 0.78 deg at tt |
 | pae (tt) | at least 30 % | 37.1 % |
-| function, function_typical | at least 18 dB | 22.55 dB at ff_hot; 27.30 dB at tt (also on the drawn core, signoff/core.toml) |
+| function, function_typical | at least 18 dB | 22.53 dB at ff_hot; 27.29 dB at tt (also on the drawn core, signoff/core.toml) |
 | quiescent_power (tt) | at most 100 mW | 66.6 mW; 72.5 mW in the worst of 8 mismatch samples |
 | gain_mismatch (tt, 16 samples) | at least 18 dB | 26.52 dB |
 | model_gain, model_phase | at most 0.5 dB, 1.5 deg | 0.008 dB at ff_hot, 0.017 deg at ss_cold |
@@ -46,7 +46,7 @@ Every block is a hand-written SPICE subcircuit in `cells/`. The driver, lineariz
 
 The planted faults in that run: the missing gate-damping resistor read above the 35 dB gain ceiling at ff_cold, the 48-finger main mirror failed the imd3 row, and the missing power-down hold ladder failed pd_vds. `make crossings` (design notes, "Corner crossings with the envelope bias") meets every row at the five corner crossings.
 
-Cost. The whole run is longer than aimed at. In it the pa sign-off took 24 minutes for its benches and 12 minutes for its faults, of which the 48-finger mirror's model bench took 12 (its own ramp runs past a higher P1dB); the core took 8 minutes with the tests and the layout. From the run folders' times (one thread a ngspice run), the ramp bench took 42 minutes over its five corners, the model bench 46 (its own ramp and a constant drive at each), the linearizer comparison two side-by-side runs of 10 minutes, the twotone bench 12 minutes with three runs side by side for part of it, and the function benches of pa and core 27 minutes over their ten runs. A ramp on 20 ps steps halves the ramp's cost, but against 10 ps it moved P1dB by 0.013 dB at tt and 0.058 dB at ff_hot, where the margin is 0.15 dB; the plan keeps a longer step only where P1dB moves less than 0.05 dB, so the ramps keep 10 ps (design notes, "Slower transients in the second phase"). The cost stands as an open item in signoff/pending.
+Cost. The whole run is longer than aimed at. In it the pa sign-off took 22 minutes for its benches and 11 minutes for its faults, nearly all of them the 48-finger mirror's model bench (its own ramp runs past a higher P1dB); the core took 9 minutes with the tests and the layout. From the run folders' times (one thread a ngspice run), the ramp bench took 42 minutes over its five corners, the model bench 45 (its own ramp and a constant drive at each), the linearizer comparison two side-by-side runs of 8 minutes, the twotone bench 11 minutes with three runs side by side for part of it, and the function benches of pa and core 15 minutes over their ten runs. A ramp on 20 ps steps halves the ramp's cost, but against 10 ps it moved P1dB by 0.013 dB at tt and 0.058 dB at ff_hot, where the margin is 0.15 dB; the plan keeps a longer step only where P1dB moves less than 0.05 dB, so the ramps keep 10 ps (design notes, "Slower transients in the second phase"). The cost stands as an open item in signoff/pending.
 
 ## Ports
 
@@ -71,7 +71,7 @@ signoff run signoff/pa.toml     # every bench at every corner, held to the speci
 signoff run signoff/core.toml   # DRC, LVS and extraction of the drawn core, and the PA around it
 ```
 
-`bash .ci/run` does all four, as CI does, after installing the distribution packages it uses (tcl, make, iverilog), and then prints the open items. `make ramp` runs the compression ramp at the typical corner alone, and `make crossings` runs the benches at the corner crossings that CI leaves out (about 12 minutes on 8 cores at commit 16cf335). `make plots` makes the datasheet's pictures in `doc/plots/`: the drawn cells with KLayout (`$PYTHON_EXE` must have the klayout module), and the curves with gnuplot (Debian's gnuplot-nox) from a `signoff sim` of the ramp and sparam benches at every corner (the five ramps run side by side, 6 to 10 minutes each in CI 1db7b31), or with `RUN=` from the ramp and sparam folders of a whole run, as the committed curves were made from CI 1db7b31.
+`bash .ci/run` does all four, as CI does, after installing the distribution packages it uses (tcl, make, iverilog), and then prints the open items. `make ramp` runs the compression ramp at the typical corner alone, and `make crossings` runs the benches at the corner crossings that CI leaves out (about 12 minutes on 8 cores at commit 16cf335). `make plots` makes the datasheet's pictures in `doc/plots/`: the drawn cells with KLayout (`$PYTHON_EXE` must have the klayout module), and the curves with gnuplot (Debian's gnuplot-nox) from a `signoff sim` of the ramp and sparam benches at every corner (the five ramps run side by side, 6 to 10 minutes each in CI d158ac0), or with `RUN=` from the ramp and sparam folders of a whole run, as the committed curves were made from CI d158ac0.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
 
