@@ -309,5 +309,5 @@ quotes; every figure below comes from it unless the cell names another run.
        transient at ten Newton iterations a time point, is zeroed, and the
        ramps take 10 ps Gear steps.
      - The CPU time of the whole clean-clone run, in the README: 150.2 CPU
-       minutes (CI d158ac0), at the 150 aimed at, and in the pending list
+       minutes (CI d158ac0), 0.2 over the 150 aimed at, and in the pending list
        with the wall time.

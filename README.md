@@ -17,7 +17,7 @@ Every block is a hand-written SPICE subcircuit in `cells/`. The driver, lineariz
 
 ## Results
 
-"CI d158ac0" is a whole `bash .ci/run` in a clean clone of commit d158ac0, with an empty HOME and a copy of the shared folder beside it, on 8 cores. It took 35.1 minutes and 150.2 minutes of CPU (8,942 s user, 68 s system): about the 150 CPU minutes aimed at, and 5 minutes over the 30 minutes (see below). `make test` gave 113 passed, 0 failed. signoff/core.toml ended in SIGNOFF PASS: DRC, LVS and extraction of the drawn driver, linearizer and bias, the function row at all five corners on the drawn core, and its layout fault (a main-mirror finger left out) failing LVS. signoff/pa.toml ended in SIGNOFF PASS: all 24 spec items at all five corners, and its three planted faults each failing their row. The figures simulate the driver, linearizer and bias from their merged extractions (capacitance only); the main stage, the envelope bias, the matches and the linearizer inductor are schematics (their layouts stand in signoff/pending). The datasheet (`doc/datasheet.rst`) has every corner's figure from the same run.
+"CI d158ac0" is a whole `bash .ci/run` in a clean clone of commit d158ac0, with an empty HOME and a copy of the shared folder beside it, on 8 cores. It took 35.1 minutes and 150.2 minutes of CPU (8,942 s user, 68 s system): 0.2 minutes over the 150 CPU minutes aimed at and 5 minutes over the 30 minutes (see below). `make test` gave 113 passed, 0 failed. signoff/core.toml ended in SIGNOFF PASS: DRC, LVS and extraction of the drawn driver, linearizer and bias, the function row at all five corners on the drawn core, and its layout fault (a main-mirror finger left out) failing LVS. signoff/pa.toml ended in SIGNOFF PASS: all 24 spec items at all five corners, and its three planted faults each failing their row. The figures simulate the driver, linearizer and bias from their merged extractions (capacitance only); the main stage, the envelope bias, the matches and the linearizer inductor are schematics (their layouts stand in signoff/pending). The datasheet (`doc/datasheet.rst`) has every corner's figure from the same run. A whole run of commit e9f410c, which changes only the README, the docs and the pending list, ended the same way with the same figures (pd_vds differing in the sixth digit) in 36.9 minutes and 148.1 minutes of CPU (8,821 s user, 66 s system).
 
 | Row | Limit | Worst corner's figure (CI d158ac0) |
 |---|---|---|
@@ -44,7 +44,7 @@ Every block is a hand-written SPICE subcircuit in `cells/`. The driver, lineariz
 | s11 (stretch, tt) | at most -10 dB | -9.995 dB, missed, printed |
 | ampm_halved (stretch, tt) | at least 2 | 0.14, missed, printed |
 
-The planted faults in that run: the missing gate-damping resistor read above the 35 dB gain ceiling at ff_cold, the 48-finger main mirror failed the imd3 row, and the missing power-down hold ladder failed pd_vds. `make crossings` (design notes, "Corner crossings with the envelope bias") meets every row at the five corner crossings.
+The planted faults in that run: the missing gate-damping resistor read above the 35 dB gain ceiling at ff_cold, the 48-finger main mirror failed the imd3 row, and the missing power-down hold ladder failed pd_vds. `make crossings` at commit 16cf335 (design notes, "Corner crossings with the envelope bias") meets every row at the five corner crossings.
 
 Cost. The whole run is longer than aimed at. In it the pa sign-off took 22 minutes for its benches and 11 minutes for its faults, nearly all of them the 48-finger mirror's model bench (its own ramp runs past a higher P1dB); the core took 9 minutes with the tests and the layout. From the run folders' times (one thread a ngspice run), the ramp bench took 42 minutes over its five corners, the model bench 45 (its own ramp and a constant drive at each), the linearizer comparison two side-by-side runs of 8 minutes, the twotone bench 11 minutes with three runs side by side for part of it, and the function benches of pa and core 15 minutes over their ten runs. A ramp on 20 ps steps halves the ramp's cost, but against 10 ps it moved P1dB by 0.013 dB at tt and 0.058 dB at ff_hot, where the margin is 0.15 dB; the plan keeps a longer step only where P1dB moves less than 0.05 dB, so the ramps keep 10 ps (design notes, "Slower transients in the second phase"). The cost stands as an open item in signoff/pending.
 
