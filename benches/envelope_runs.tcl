@@ -71,6 +71,19 @@ proc run_decks {names} {
             fail "ngspice failed on $name: $failed($name) (see [file join $runDir $name run.log])"
         }
     }
+    # ngspice exits 0 after an error in a control section (a failed altermod,
+    # say), so its log is read as well, as signoff does for deck benches.
+    foreach name $names {
+        set log [file join $runDir $name run.log]
+        set channel [open $log]
+        set lines [split [read $channel] \n]
+        close $channel
+        foreach line $lines {
+            if {[regexp -nocase {^\s*error} $line]} {
+                fail "ngspice reported an error on $name: [string trim $line] (see $log)"
+            }
+        }
+    }
 }
 
 proc deck_finished {name channel} {
