@@ -14,6 +14,7 @@ rsource source RFIN 50
 
 * The including deck sets the method and step_max, the largest time step.
 .csparam tmax={step_max}
+.csparam f0={f0}
 
 .control
 set num_threads=1
@@ -25,7 +26,7 @@ altermod @x1.xmain.xdwell2:diodeint[rs]=0
 altermod @x1.xmain.xdwell3:diodeint[rs]=0
 altermod @x1.xmain.xdwell4:diodeint[rs]=0
 set filetype=binary
-let step = 1/(836.5e6*32)
+let step = 1/(f0*32)
 * Every bias node's time constant is under 50 ns, so 400 ns leaves the slowest
 * within 0.01 % of its settled value.
 tran $&step 400n 0 $&tmax

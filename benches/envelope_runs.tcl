@@ -28,7 +28,7 @@ proc fail {message} {
 # Gear. A run with --at step_max=5p finds the parameter in signoff's header
 # instead.
 proc write_deck {name drive {parameters {}} {method trap} {amplifier pa}} {
-    global root runDir env
+    global root runDir env frequency
     set folder [file join $runDir $name]
     file mkdir $folder
     set deck [open [file join $folder $name.sp] w]
@@ -46,6 +46,7 @@ proc write_deck {name drive {parameters {}} {method trap} {amplifier pa}} {
     puts $deck "x1 RFIN RFOUT VDD VDDPA 0 IREF PD $amplifier"
     puts $deck ".include $root/benches/supplies.spice"
     puts $deck ".include $root/benches/$drive"
+    puts $deck ".param f0=$frequency"
     puts $deck ".end"
     close $deck
 }

@@ -1,7 +1,7 @@
 lappend auto_path [file join [pwd] tcl]
 package require pameas
 
-set frequency 836.5e6
+source [file join [pwd] benches carrier.tcl]
 
 set raw [pameas::read_raw [file join $env(SIGNOFF_DIR) function.raw]]
 set times [pameas::vector $raw time]

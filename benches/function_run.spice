@@ -15,8 +15,11 @@ vpdsource pdsource 0 pwl(0 0 10n {vdd} 300n {vdd} 301n 0)
 rpd pdsource PD 1k
 
 * CARRIER
+* Band 5 by default. A row that sets f0 = 897.5e6 judges band 8.
+.param f0=836.5e6
+.csparam f0={f0}
 * 0.1125 V open circuit behind 50 ohm is -15 dBm available.
-vsource source 0 sin(0 0.1125 836.5e6)
+vsource source 0 sin(0 0.1125 {f0})
 rsource source RFIN 50
 
 .save v(source) v(RFOUT) v(PD)
@@ -37,7 +40,7 @@ altermod @x1.xmain.xdwell2:diodeint[rs]=0
 altermod @x1.xmain.xdwell3:diodeint[rs]=0
 altermod @x1.xmain.xdwell4:diodeint[rs]=0
 set filetype=binary
-let step = 1/(836.5e6*32)
+let step = 1/(f0*32)
 * Steps of at most 20 ps: against 10 ps at tt the gain moved by 0.017 dB and
 * every wake-up time by under 0.1 ns, and the run took half as long.
 tran $&step 1.31u 0 20p uic

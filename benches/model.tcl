@@ -3,7 +3,7 @@ source [file join [pwd] benches envelope_runs.tcl]
 
 set backoffDb 3.0
 set settledCycles 20
-set driftCycles 84             ;# the same window 100 ns earlier
+set driftCycles [expr {int(round(100e-9 * $frequency))}]   ;# the same window 100 ns earlier
 set toneBackoffDb 6.0
 
 build_model

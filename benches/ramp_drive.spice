@@ -16,9 +16,10 @@ rsource source RFIN 50
 
 * The including deck sets the method and step_max, the largest time step.
 .csparam tmax={step_max}
+.csparam f0={f0}
 
 * STOP PAST COMPRESSION
-* The run pauses every 21 carrier cycles (0.1 dB of drive) and compares the gain
+* The run pauses every 0.1 dB of drive (21 carrier cycles at 836.5 MHz) and compares the gain
 * of the carrier over those cycles with its gain over the first dB after the hold.
 * Once it has fallen 1 dB, the run goes on for past dB of drive and ends there.
 * The gain is that of the fundamental, as the post scripts take it, because the
@@ -44,13 +45,13 @@ altermod @x1.xmain.xdwell2:diodeint[rs]=0
 altermod @x1.xmain.xdwell3:diodeint[rs]=0
 altermod @x1.xmain.xdwell4:diodeint[rs]=0
 set filetype=binary
-let step = 1/(836.5e6*32)
-let omega = 2*pi*836.5e6
+let step = 1/(f0*32)
+let omega = 2*pi*f0
 let stop = 100e-9 + 21/4e6
 let past = 4
-let window = 21*32
-let first = 84*32
-let next = (84 + 209)*32
+let window = floor(25e-9*f0 + 0.5)*32
+let first = (floor(100e-9*f0) + 1)*32
+let next = first + floor(f0/4e6)*32
 let last = 0
 let from = 0
 let reference = 0

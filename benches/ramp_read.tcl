@@ -1,12 +1,13 @@
 # RAMP RUN PER CYCLE
 # Source, load and supplies of a run of ramp_drive.spice, per carrier cycle with
 # the 100 ns hold dropped, and the ramp's figures read from them.
-set frequency 836.5e6
+source [file join [pwd] benches carrier.tcl]
 set holdTime 100e-9
 
 # The simulator leaves about 0.1 deg rms of cycle-to-cycle phase noise, so AM-PM
-# is read after a running mean over 0.1 dB of drive (21 cycles of the ramp).
-set smoothCycles 21
+# is read after a running mean over 0.1 dB of drive (25 ns of the ramp, 21 cycles
+# at 836.5 MHz).
+set smoothCycles [expr {int(round(25e-9 * $frequency))}]
 set spanStart -20.0
 
 # The envelope tables of the IMD3 estimate and of the model need drive past P1dB.

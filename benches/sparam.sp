@@ -3,6 +3,11 @@ digstack small-signal S-parameters and stability
 .include $ROOT/cells/pa.spice
 .include $ROOT/benches/supplies.spice
 
+* CARRIER
+* Band 5 by default. A row that sets f0 = 897.5e6 judges band 8.
+.param f0=836.5e6
+.csparam f0={f0}
+
 vvdd VDD 0 {vdd}
 vvddpa VDDPA 0 {vdd_pa}
 
@@ -25,11 +30,49 @@ altermod @x1.xmain.xdwell3:diodeint[rs]=0
 altermod @x1.xmain.xdwell4:diodeint[rs]=0
 
 * GAIN AT THE CARRIER
-sp lin 1 836.5e6 836.5e6
+sp lin 1 $&f0 $&f0
 let gain = db(S_2_1)
 let s11 = db(S_1_1)
 echo "gain_db = $&gain"
 echo "s11_db = $&s11"
+
+* BOTH CENTRES
+* Input match at the two centres, and the main gate's swing against the driver
+* drain's, which the envelope detector senses. The port source drives 1 V.
+* Each analysis opens a new plot, so the figures pass between them as variables.
+sp lin 1 836.5e6 836.5e6
+let s11_band5 = db(S_1_1)
+set s11_band5 = "$&s11_band5"
+sp lin 1 897.5e6 897.5e6
+let s11_band8 = db(S_1_1)
+let s11_worst = max($s11_band5, s11_band8)
+echo "s11_band5_db = $s11_band5"
+echo "s11_band8_db = $&s11_band8"
+echo "s11_centres_db = $&s11_worst"
+ac lin 1 836.5e6 836.5e6
+let ratio_band5 = db(v(x1.gm)/v(x1.dd))
+set ratio_band5 = "$&ratio_band5"
+ac lin 1 897.5e6 897.5e6
+let ratio_band8 = db(v(x1.gm)/v(x1.dd))
+let ratio_difference = abs(ratio_band8 - $ratio_band5)
+echo "drive_ratio_band5_db = $ratio_band5"
+echo "drive_ratio_band8_db = $&ratio_band8"
+echo "drive_ratio_difference_db = $&ratio_difference"
+
+* FLATNESS OVER THE BAND THAT HOLDS F0
+* Band 5 uplink is 824 to 849 MHz, band 8 uplink 880 to 915 MHz.
+let band_low = 824e6
+let band_high = 849e6
+if f0 > 867e6
+  let band_low = 880e6
+  let band_high = 915e6
+end
+sp lin 36 $&band_low $&band_high
+let band_gain = db(S_2_1)
+let flatness = vecmax(band_gain) - vecmin(band_gain)
+let band_peak = vecmax(band_gain)
+echo "gain_flatness_db = $&flatness"
+echo "gain_band_peak_db = $&band_peak"
 
 * STABILITY FROM 50 MHZ TO 6 GHZ
 sp dec 100 50e6 6e9

@@ -3,8 +3,8 @@ source [file join [pwd] benches envelope_runs.tcl]
 
 set toneBackoffDb 6.0
 set offsets {below -0.25 centre 0.0 above 0.25}   ;# dB of tone drive about the model's
-set lowerTone 834.5e6
-set upperTone 838.5e6
+set lowerTone [expr {$frequency - 2e6}]
+set upperTone [expr {$frequency + 2e6}]
 set fitFrom 0.2e-6
 set halfway 0.7e-6
 set fitTo 1.2e-6

@@ -5,9 +5,10 @@ vpd PD 0 0
 rload RFOUT 0 50
 
 * TWO TONES
-* 834.5 and 838.5 MHz, each of open-circuit amplitude tone_amplitude, which the
-* including deck sets.
-.param f1=834.5e6 f2=838.5e6
+* 2 MHz either side of the carrier, each of open-circuit amplitude
+* tone_amplitude, which the including deck sets.
+.param f0=836.5e6
+.param f1={f0 - 2e6} f2={f0 + 2e6}
 bsource source 0 v = {tone_amplitude}*(sin(6.283185307179586*{f1}*time) + sin(6.283185307179586*{f2}*time))
 rsource source RFIN 50
 
