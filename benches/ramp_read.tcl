@@ -5,9 +5,9 @@ source [file join [pwd] benches carrier.tcl]
 set holdTime 100e-9
 
 # The simulator leaves about 0.1 deg rms of cycle-to-cycle phase noise, so AM-PM
-# is read after a running mean over 0.1 dB of drive (25 ns of the ramp, 21 cycles
-# at 836.5 MHz).
-set smoothCycles [expr {int(round(25e-9 * $frequency))}]
+# is read after a running mean over about 0.1 dB of drive, an odd number of cycles
+# near 25 ns of the ramp (21 at 836.5 MHz, 23 at 897.5 MHz).
+set smoothCycles [expr {2 * int(12.5e-9 * $frequency) + 1}]
 set spanStart -20.0
 
 # The envelope tables of the IMD3 estimate and of the model need drive past P1dB.

@@ -74,6 +74,12 @@ let band_peak = vecmax(band_gain)
 echo "gain_flatness_db = $&flatness"
 echo "gain_band_peak_db = $&band_peak"
 
+* CURVES OVER BOTH BANDS FOR THE DATASHEET
+sp lin 71 700e6 1050e6
+let s21_db = db(S_2_1)
+let s11_db = db(S_1_1)
+wrdata sparam_bands.dat s21_db s11_db
+
 * STABILITY FROM 50 MHZ TO 6 GHZ
 sp dec 100 50e6 6e9
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1

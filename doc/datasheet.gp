@@ -50,3 +50,19 @@ set xrange [0.05:6]
 set key bottom right
 plot for [corner in corners] sweep(corner) using ($1 / 1e9):2 title "S21 " . corner lw 1.5, \
      for [corner in corners] sweep(corner) using ($1 / 1e9):4 title "S11 " . corner dashtype 2 lw 1.5
+
+# S21 AND S11 OVER BOTH BANDS
+# Band 5 and band 8 uplinks shaded.
+set output output . "/sparam_bands.png"
+set title "S21 and S11 over band 5 and band 8, every corner"
+set xlabel "Frequency (MHz)"
+unset logscale x
+set xrange [700:1050]
+set key bottom right
+bands(corner) = sprintf("%s/%s/sparam_bands.dat", sweeps, corner)
+set object 1 rect from 824, graph 0 to 849, graph 1 fillcolor rgb "#e8e8e8" fillstyle solid noborder behind
+set object 2 rect from 880, graph 0 to 915, graph 1 fillcolor rgb "#e8e8e8" fillstyle solid noborder behind
+set label 2 "band 5" at 836.5, graph 0.97 center font "sans,8"
+set label 3 "band 8" at 897.5, graph 0.97 center font "sans,8"
+plot for [corner in corners] bands(corner) using ($1 / 1e6):2 title "S21 " . corner lw 1.5, \
+     for [corner in corners] bands(corner) using ($1 / 1e6):4 title "S11 " . corner dashtype 2 lw 1.5

@@ -113,7 +113,7 @@ foreach configuration {pa core} {
         set pairs [dict get $values $name]
         set bench [lindex [split [dict get $row figure] .] 0]
         set source [expr {$bench eq "model" ? "model" : "extracted core"}]
-        if {$name in {model_gain model_phase twotone}} {
+        if {[regexp {^(model_gain|model_phase|twotone)} $name]} {
             set source "model against the extracted core"
         }
         set label $name
