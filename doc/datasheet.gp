@@ -4,6 +4,7 @@
 
 corners = "tt ss_hot ss_cold ff_cold ff_hot"
 curve(corner) = sprintf("%s/%s/ramp_curve.dat", ramps, corner)
+curve8(corner) = sprintf("%s/%s_f0_897500000.0/ramp_curve.dat", ramps, corner)
 sweep(corner) = sprintf("%s/%s/sparam.dat", sweeps, corner)
 
 set terminal pngcairo size 640,420 font "sans,9" noenhanced
@@ -16,29 +17,32 @@ set label 1 footer at screen 0.01, screen 0.035 font "sans,7"
 
 # GAIN AGAINST OUTPUT POWER
 set output output . "/gain.png"
-set title "Gain against output power, every corner"
+set title "Gain against output power, every corner, band 5 solid and band 8 dashed"
 set xlabel "Output power (dBm)"
 set ylabel "Gain (dB)"
-set key bottom right
-plot for [corner in corners] curve(corner) using 2:3 title corner lw 1.5
+set key bottom left maxrows 5
+plot for [corner in corners] curve(corner) using 2:3 title corner . " 836.5" lw 1.5, \
+     for [corner in corners] curve8(corner) using 2:3 title corner . " 897.5" dashtype 2 lw 1.5
 
 # AM-PM AGAINST OUTPUT POWER
 # Each corner's phase is taken against its own first row.
 set output output . "/ampm.png"
-set title "Output phase against output power, every corner"
+set title "Output phase against output power, every corner, band 5 solid and band 8 dashed"
 set ylabel "Phase change from -21 dBm input (deg)"
-set key top left
+set key top left maxrows 5
 do for [corner in corners] {
     stats curve(corner) using 4 every ::0::0 name "first_" . corner nooutput
+    stats curve8(corner) using 4 every ::0::0 name "first8_" . corner nooutput
 }
-plot for [corner in corners] curve(corner) using 2:($4 - value("first_" . corner . "_min")) title corner lw 1.5
+plot for [corner in corners] curve(corner) using 2:($4 - value("first_" . corner . "_min")) title corner . " 836.5" lw 1.5, \
+     for [corner in corners] curve8(corner) using 2:($4 - value("first8_" . corner . "_min")) title corner . " 897.5" dashtype 2 lw 1.5
 
 # PAE AGAINST OUTPUT POWER
 set output output . "/pae.png"
 set title "PAE against output power, tt"
 set ylabel "PAE (%)"
 set key top left
-plot curve("tt") using 2:5 title "tt" lw 1.5
+plot curve("tt") using 2:5 title "tt 836.5 MHz" lw 1.5, curve8("tt") using 2:5 title "tt 897.5 MHz" dashtype 2 lw 1.5
 
 # S21 AND S11
 set output output . "/sparam.png"
