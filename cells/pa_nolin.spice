@@ -1,9 +1,9 @@
 .subckt pa_nolin RFIN RFOUT VDD VDDPA VSS IREF PD
 
 * SIGNAL PATH
-* The linearizer and its inductor are left out, and the input match pads the gate
-* with a capacitor in their place.
-xin RFIN gd VSS pa_match_in series_length=1.1 pad_width=30
+* The linearizer and its inductor are left out. The input match pads the gate with
+* a capacitor in their place and lengthens its resistor for the loss they carried.
+xin RFIN gd VSS pa_match_in series_length=2.2 pad_width=37.5
 xdrv gd dd vgd1 vgdc VSS pa_driver
 xinter dd gm VDD VSS pa_match_inter
 xmain gm dm vgm1 boost vgm2 vgm3 vgm4 VSS pa_main
