@@ -15,9 +15,11 @@ XRiso1 BIAS VGM1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.2 ; 254 ohm, with XCfi
 XCfilter VGM1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8 ; 14.4 pF, 13 ohm at f0, so the replica sees 5 % of the bias-node ripple
 
 * STACK GATES
-XC2 g2 VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 ; 1.37 pF, lets XM1 take its share of the swing so XM2 is not first at the knee
+* XC2 stops at 2.0 pF because a larger one costs IMD3 at tt (2.6 pF gave 0.36 dB
+* with XC4 at 0.40 pF) for little more P1dB.
+XC2 g2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 m=2 ; 2.0 pF, keeps XM1 off its knee at ff_hot by handing swing to XM2
 XC3 g3 VSS sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58 ; 0.55 pF, equal swing at tt
-XC4 g4 VSS sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 ; 0.32 pF, moves swing from XM3 to XM4, which has the most headroom at every corner
+XC4 g4 VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 ; 0.40 pF, moves swing from XM3 to XM4
 XRiso2 g2 VGM2 VSS sky130_fd_pr__res_high_po w=5.73 l=2.24 ; 200 ohm, ladder tap alone sets the settling
 XRiso3 g3 VGM3 VSS sky130_fd_pr__res_high_po w=1.41 l=9.21 ; 2400 ohm, 10 ns with the ladder tap
 XRiso4 g4 VGM4 VSS sky130_fd_pr__res_high_po w=1.41 l=18.32 ; 4500 ohm, 10 ns with the ladder tap
