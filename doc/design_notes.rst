@@ -1485,3 +1485,147 @@ The whole CI run of commit d158ac0, with that step, took 35.1 minutes and
 take 22 minutes, because the twotone bench, whose ramp, tones and model run one
 after the other, starts among the last, and the faults 11 more, nearly all of
 them the 48-finger mirror's model bench.
+
+Carrier as a parameter
+----------------------
+
+Band 8 (880 to 915 MHz uplink, centre 897.5 MHz) brings rows that set the
+carrier through the parameter f0, and signoff refuses a bench whose deck never
+uses a parameter that a row sets. Every bench that works at the carrier now
+takes f0, 836.5 MHz by default: the sparam bench's gain point, the ramp, the
+constant drive, the two tones (2 MHz either side), the function bench, and the
+command benches, whose decks end with the carrier's ``.param`` so that it wins
+over the drive files' defaults. The control sections derive their time step
+(32 points a cycle), the ramp's hold and its 0.1 dB windows from f0, and the
+post scripts read it from ``benches/carrier.tcl``.
+
+The first band-8 ramp (``signoff sim signoff/pa.toml ramp --corner tt --at
+f0=897.5e6``) ran, but its post script failed: 25 ns of ramp is 22 cycles at
+897.5 MHz, and the running mean that smooths the phase takes only an odd
+width. The width is now the odd number of cycles nearest 25 ns, 21 at
+836.5 MHz (as before) and 23 at 897.5 MHz. With it, the same run read P1dB
+16.77 dBm, AM-PM 1.45 deg, PAE 36.2 % and imd3_est -30.97 dBc at tt on the
+band-5 tuning.
+
+Band 8 on the band-5 tuning
+---------------------------
+
+The sparam bench (``signoff sim signoff/pa.toml sparam --samples 0``, commit
+a2f3658, schematic matches and main stage, extracted driver, linearizer and
+bias) gave the starting point. S21 fell 1.7 to 1.8 dB from 836.5 to 897.5 MHz
+at every corner, S11 at 897.5 MHz was -7.5 to -8.2 dB, the gain varied 0.7 dB
+across band 5 and 1.0 to 1.1 dB across band 8, and the main gate's swing
+against the driver drain's (V(gm)/V(dd), the envelope detector's drive) rose
+0.55 to 0.82 dB from the first centre to the second. The ramp at ff_hot read
+14.15 dBm in band 5 and 13.15 dBm in band 8, the latter under the 14 dBm row.
+
+One tuning for both bands
+-------------------------
+
+The interstage series arm (9.5 nH, the 5 pF block and the main gate) was
+capacitive at the carrier, so it stepped the main gate's resistance up into a
+driver load that grew towards low frequency. S21 peaked near 600 MHz and fell
+through both bands. Centring that peak would have lifted ff_cold towards 39 dB.
+Instead the arm is made series-resonant with the main gate near 867 MHz
+(11.25 nH). The driver then works into about the arm's own resistance, V(gm)/V(dd)
+peaks between the two centres, and the gain does not rise: ff_cold peaks at
+33.4 dB, so the 4.5 dB cut at the driver gate that the plan expected was not
+needed.
+
+- Near resonance the arm's susceptance falls with frequency, and the gain fell
+  0.9 dB from 836.5 to 897.5 MHz. A 4.8 pF MIM shunt at the driver drain, with
+  the unchanged 14.5 nH feed, cancels it. The feed inductor itself hardly acts
+  there: from 5 to 30 nH it moved the tilt by under 0.2 dB, because the arm's
+  30 to 40 ohm dominates the node.
+- Resonance alone lifted V(gm)/V(dd) to 1.8 dB at tt, against 0.89 dB before,
+  and the detector then saw less of the drive for the same main-gate swing. A
+  4.6 ohm res_high_po in the arm (22 units of 5.73 by 0.5 um) holds the peak
+  down. One wide device of the same value detuned the arm, because the
+  resistor's capacitance to the substrate grows with its width, and moved the
+  ratio's difference between the centres to 2.3 dB.
+- The input match's series resistor was four units of 5.73 by 0.6 um. Each
+  unit at that length is about 100 ohm, of which 59 ohm is its contact heads,
+  so the four put 28 ohm in series with a gate of about 23 ohm and wasted half
+  the input power. Seventeen units of 0.5 um (6 ohm) with a 2.3 pF shunt at RFIN
+  form an L-section, with a 9.7 nH inductor and a 20 pF block whose reactance
+  moves little between the bands.
+- pa_nolin's pad and resistor were set again for the new match: at tt its gain
+  was within 0.45 dB of the PA's at both centres, and its S11 within 1.1 dB (a
+  scratch copy of the sparam bench pointed at pa_nolin, with the 6.7 ohm arm
+  below).
+
+After the retune (``signoff sim signoff/pa.toml sparam --samples 0`` at commit
+0d369de, with the stack gate capacitors below) every corner in both bands holds
+the flatness within 0.28 dB, the drive ratio's difference within 0.041 dB and
+S11 at -15.4 dB or better, and S11 at tt is -18.0 and -22.8 dB at the two
+centres. These are now project rows (gain_flatness, gain_flatness_band8,
+drive_ratio, s11_centres and gain_ceiling_band8).
+
+A 6.7 ohm arm (V(gm)/V(dd) 0.65 dB at ff_hot) was tried as well. With the
+stack's gate capacitors below it raised ff_hot's P1dB from 14.95 to 15.34 dBm
+in band 5 and from 15.22 to 15.60 dBm in band 8 (``signoff sim`` ramps,
+commits 0d369de and c743837). At tt its ramps read imd3_est -30.53 dBc in band
+5 and -30.38 dBc in band 8, against -30.66 and -30.58 dBc on the model bench
+with the 4.6 ohm arm, and the imd3 row at tt has the least margin of any. The
+arm stays at 4.6 ohm, and the boost mirror at 14 units, since ff_hot clears
+14.5 dBm without more boost.
+
+Stack gate capacitors for the hot corners
+-----------------------------------------
+
+At ff_hot P1dB was 14.15 dBm in band 5 and 13.15 dBm in band 8, with XM1 at
+0.165 V of Vds at P1dB while XM4 kept 0.38 V (``signoff sim`` ramp at commit
+a2f3658). A larger XC2 holds the second gate nearer AC ground, so the first
+stack node swings less and XM2 takes part of XM1's swing. XC2 went from 1.37 to
+2.0 pF (two 22.36 um units) and XC4 from 0.32 to 0.40 pF. On the old matches
+this raised P1dB by 1.6 dB at ff_hot, 0.7 dB at ss_hot and 0.5 dB at tt, and
+PAE at tt from 37.1 to 39.7 %, while imd3_est at tt moved from -30.79 to
+-30.61 dBc. XC2 stops at 2.0 pF because 2.6 pF cost 0.36 dB of imd3_est at tt.
+
+The plan expected the gate capacitors to move ff_hot and ss_hot in opposite
+directions. They did not: a larger XC2 raised both. A smaller XC4 (0.24 pF)
+lost 0.7 dB at ff_hot, because it moves swing onto XM3 rather than XM4. The
+ladder's DC split (0.05 V more for XM1, from XM2 and XM3) gave 0.35 dB at
+ff_hot alone but nothing on top of the larger XC2, because XM2 then reached its
+knee. A lower load line (57 ohm, 10 pF block and 16 nH feed) gained 0.17 dB at
+ff_hot in band 8 and a higher one (64 ohm) lost 0.25 dB. The ladder, the hold
+ladder and the output match are therefore left as they were, so the drawn bias
+is unchanged.
+
+.. list-table:: Least and peak Vds of XM1 to XM4 at P1dB (V), ``signoff sim`` ramps, old matches, before (a2f3658) and after (136b778)
+   :header-rows: 1
+
+   * - Corner, band
+     - P1dB
+     - XM1
+     - XM2
+     - XM3
+     - XM4
+   * - ff_hot, 5
+     - 14.15 to 15.73 dBm
+     - 0.165/1.273 to 0.157/1.244
+     - 0.284/1.127 to 0.208/1.231
+     - 0.283/1.105 to 0.269/1.128
+     - 0.383/1.111 to 0.236/1.344
+   * - ss_hot, 5
+     - 14.98 to 15.65 dBm
+     - 0.201/1.145 to 0.203/1.107
+     - 0.241/1.060 to 0.190/1.102
+     - 0.188/1.128 to 0.184/1.104
+     - 0.207/1.375 to 0.153/1.525
+   * - ff_hot, 8
+     - 13.15 to 14.84 dBm
+     - 0.199/1.243 to 0.187/1.221
+     - 0.314/1.090 to 0.224/1.179
+     - 0.317/1.065 to 0.295/1.089
+     - 0.415/1.031 to 0.254/1.230
+   * - ss_hot, 8
+     - 14.89 to 15.60 dBm
+     - 0.210/1.145 to 0.213/1.108
+     - 0.255/1.073 to 0.200/1.120
+     - 0.196/1.108 to 0.191/1.086
+     - 0.216/1.343 to 0.159/1.490
+
+Peak Vds rose to 1.65 V at ss_cold and 1.63 V at tt (XM4), inside 2.0 V, and
+pd_vds (0.99 V at ff_cold), the quiescent power (66.6 mW at tt) and bias_tau
+(42.4 ns) did not move.

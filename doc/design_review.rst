@@ -311,3 +311,96 @@ quotes; every figure below comes from it unless the cell names another run.
      - The CPU time of the whole clean-clone run, in the README: 150.2 CPU
        minutes (CI d158ac0), 0.2 over the 150 aimed at, and in the pending list
        with the wall time.
+
+Fourth review
+-------------
+
+The fourth review read the landed design with every row met at all five
+corners (commit c37aca9) and ran its own decks: constant drive at ff_hot,
+ss_hot and 897.5 MHz, transistor two-tones at 1, 4 and 10 MHz spacing,
+power-down asserted and released under drive, 3:1 VSWR and overdrive at
+ff_cold. A reviewer with only the specification, the plan and the project then
+read the plan's third phase. Its cases H1 to H11 follow. "CI RUN" is the whole
+clean-clone CI run that the README quotes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1. P1dB at ff_hot is 14.15 dBm, set by XM1's knee alone while XM4
+       keeps 0.38 V.
+     - serious
+     - XC2 from 1.37 to 2.0 pF and XC4 from 0.32 to 0.40 pF, so XM2 and XM4
+       take part of XM1's swing. The ladder's DC split and the load line were
+       tried and left as they were (design notes, "Stack gate capacitors for
+       the hot corners").
+     - The ramp prints each device's least and peak Vds at P1dB. Rows p1db,
+       p1db_band8 and vds_peak at every corner; the project's target of
+       14.5 dBm at every corner in both bands (README). To be checked again
+       on the extracted main stage, whose layout is open.
+   * - H2. The envelope boost has memory that the memoryless model lacks
+       (IMD3 at ff_hot 1.3 dB worse at 4 MHz spacing than the model).
+     - serious
+     - Open. The model is to carry the boost as a first-order state, with
+       tables from runs with a fixed boost current at three levels.
+     - Open: the twotone bench at tt and ff_hot at 10 MHz, transistors
+       against the model. Today the twotone row holds at tt at 4 MHz.
+   * - H3. Band 8 is not met by the band-5 tuning (P1dB 13.2 dBm at ff_hot,
+       S11 -7.8 dB at tt).
+     - serious
+     - One tuning for both bands: the interstage arm resonant with the main
+       gate near 867 MHz, a shunt at the driver drain, an L-section at the
+       input (design notes, "One tuning for both bands"). No band pin.
+     - The eleven locked band-8 rows at their corners, and the project rows
+       gain_flatness, gain_flatness_band8, s11_centres and
+       gain_ceiling_band8.
+   * - H4. Every wake-up pulls the driver's gate to -0.76 V through CP, and
+       the driver's gate-drain voltage reaches 2.28 V at ff_cold.
+     - serious
+     - Open, with the drawing of the main stage: CP keeps its charge through
+       power-down, or the driver ladder's release waits for MP's gate.
+     - Open: the function bench's wake-up figures and their project rows.
+   * - H5. Into a 3:1 VSWR or 10 dB of overdrive the top devices pass 2.0 V
+       (XM4 2.55 V at ff_cold).
+     - risk
+     - Beyond the specification. The datasheet's limits of use state the
+       review's figures; a stress bench is not built yet.
+     - Not covered by a bench of the project.
+   * - H6. The cost row recorded a loaded machine.
+     - minor
+     - The cost is measured on a whole clean-clone run with nothing else on
+       the machine.
+     - The README's cost figures, from CI RUN.
+   * - H7. The wake-up fix named the wrong cause (RF, not CP's charge).
+     - serious
+     - The plan now names CP's charge. The fix is open with H4.
+     - Open with H4.
+   * - H8. A band switch's off state would forward-bias its drain, and the
+       band-8 rows left out stability.
+     - serious
+     - No band pin is built, so no switch exists. The lock gained
+       stability_k_band8 and stability_b1_band8, which sweep the single
+       state at 897.5 MHz.
+     - Rows stability_k_band8 and stability_b1_band8 at every corner.
+   * - H9. Two ramps, with and without the boost, cannot fit a model's
+       boost state.
+     - serious
+     - Open with H2: tables at three forced boost currents, read
+       bilinearly.
+     - Open with H2.
+   * - H10. The detector's drive changes between the bands (V(gm)/V(dd) 0.89
+       and 1.54 dB at tt).
+     - serious
+     - The retuned interstage holds V(gm)/V(dd) within 0.05 dB between the
+       centres at every corner. The boost mirror was sized again after the
+       matches and stays at 14 units.
+     - Project row drive_ratio (sparam, every corner). Row p1db_band8 at
+       ff_hot.
+   * - H11. A planted BAND fault would not fail its row.
+     - minor
+     - No band pin is built, so there is no BAND fault.
+     - Not applicable.
