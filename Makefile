@@ -64,12 +64,17 @@ results:
 # CROSSINGS
 # The corners that CI does not run, each bench at all six at once. The design
 # notes record what they print.
-CROSSING_BENCHES := sparam bias quiescent ramp
+# The carrier benches run in both bands.
+CROSSING_BENCHES := bias quiescent
+CROSSING_CARRIER_BENCHES := sparam ramp
 
 crossings: layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	    signoff sim corners/crossings.toml $$bench > build/crossings/$$bench.txt 2>&1 || exit 1; \
+	done
+	for bench in $(CROSSING_CARRIER_BENCHES); do \
+	    signoff sim corners/crossings.toml $$bench --at f0=836.5e6,897.5e6 > build/crossings/$$bench.txt 2>&1 || exit 1; \
 	done
 	cat build/crossings/*.txt
 

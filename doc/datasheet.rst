@@ -2,7 +2,9 @@ digstack power amplifier
 ========================
 
 digstack is the transmit power amplifier of a sub-GHz cellular transceiver, in
-SKY130 at 836.5 MHz. A two-stack nfet_01v8 driver on the 1.8 V supply feeds a
+SKY130, for the band 5 uplink (824 to 849 MHz, centre 836.5 MHz) and the band 8
+uplink (880 to 915 MHz, centre 897.5 MHz) on one tuning, with no band switch.
+A two-stack nfet_01v8 driver on the 1.8 V supply feeds a
 four-stack nfet_01v8 main stage on the 3.3 V supply. A PMOS linearizer at the
 driver gate pre-distorts the phase for both stages. A replica current-mirror
 bias, fed from a 50 uA reference, sets both common-source devices, and
@@ -18,7 +20,8 @@ Results
 -------
 
 The results table below comes from one whole CI run, ``bash .ci/run`` in a
-clean clone of commit d158ac0 with an empty HOME, at all five corners. The
+clean clone of commit 2cde3d7 with an empty HOME, at all five corners. Rows
+whose name ends in _band8 hold at 897.5 MHz, the others at 836.5 MHz. The
 source column says what was simulated:
 
 - *extracted core*: the driver, linearizer and bias from their extracted
@@ -70,12 +73,14 @@ source column says what was simulated:
 .. include:: results.rst
 
 In that run every row is met, and both configurations end in SIGNOFF PASS. The
-stretch row s11 is missed at -9.995 dB, and the stretch row ampm_halved is
-missed (0.14): the PA without the linearizer reads 0.11 deg of AM-PM against
-0.78 deg with it. The rows marked with samples give the worst of their
-fixed-seed mismatch samples at tt. The specification holds PAE, quiescent
-power and IMD3 at tt only; pd_current, twotone, envelope_tau, replica_ripple,
-gate_shift, bias_tau, gain_ceiling and pd_vds are the project's own rows.
+stretch row s11 is met at -18.04 dB, and the stretch row ampm_halved is missed
+at 1.76: the PA without the linearizer reads 0.98 deg of AM-PM against 0.55 deg
+with it. The rows marked with samples give the worst of their fixed-seed
+mismatch samples at tt. The specification holds PAE, quiescent power and IMD3
+at tt only. gain_ceiling, gain_ceiling_band8, gain_flatness,
+gain_flatness_band8, s11_centres, drive_ratio, pd_current, twotone,
+envelope_tau, replica_ripple, gate_shift, bias_tau and pd_vds are the project's
+own rows.
 
 P1dB, AM-PM and PAE come from one transient whose input rises 0.4 dB every
 100 ns from -21 dBm available until 4 dB past that corner's own input P1dB,
@@ -83,10 +88,11 @@ on Gear steps of at most 10 ps. AM-PM is the peak-to-peak output phase from
 -20 dBm input up to input P1dB. IMD3 is taken on the model with two tones 4 MHz
 apart, each 6 dB below the output P1dB. The model is memoryless, so the twotone
 bench holds it at tt against a two-tone on the transistors, where the envelope
-bias's memory shows: -30.50 dBc on the transistors against -30.80 dBc on the
+bias's memory shows: -30.56 dBc on the transistors against -30.66 dBc on the
 model.
 
-The benches print more than the rows hold. From the same run:
+The benches print more than the rows hold. From the same run, with each cell
+giving band 5 / band 8:
 
 .. list-table:: Further figures
    :header-rows: 1
@@ -98,90 +104,92 @@ The benches print more than the rows hold. From the same run:
      - ff_cold
      - ff_hot
      - Source
-   * - Input P1dB
-     - -9.55 dBm
-     - -10.43 dBm
-     - -11.19 dBm
-     - -15.65 dBm
-     - -7.61 dBm
+   * - Input P1dB (dBm)
+     - -9.61 / -9.12
+     - -9.54 / -9.13
+     - -10.82 / -10.33
+     - -15.48 / -15.28
+     - -7.44 / -6.83
      - extracted core
-   * - PAE at P1dB
-     - 37.1 %
-     - 31.6 %
-     - 37.2 %
-     - 24.4 %
-     - 26.2 %
+   * - PAE at P1dB (%)
+     - 38.5 / 38.9
+     - 33.8 / 33.7
+     - 38.6 / 38.7
+     - 28.7 / 27.8
+     - 29.9 / 30.6
      - extracted core
-   * - Least Vds of a stacked device at P1dB
-     - 0.16 V
-     - 0.19 V
-     - 0.13 V
-     - 0.23 V
-     - 0.17 V
+   * - Least Vds of a stacked device at P1dB (V)
+     - 0.13 / 0.13
+     - 0.15 / 0.16
+     - 0.11 / 0.11
+     - 0.13 / 0.13
+     - 0.17 / 0.16
      - extracted core
-   * - Peak Vsg of MP over the ramp
-     - 1.30 V
-     - 1.22 V
-     - 1.40 V
-     - 1.30 V
-     - 1.22 V
+   * - Peak Vsg of MP over the ramp (V)
+     - 1.35 / 1.38
+     - 1.29 / 1.32
+     - 1.45 / 1.48
+     - 1.33 / 1.35
+     - 1.27 / 1.30
      - extracted core
-   * - Main gate's rise from the envelope bias, at P1dB
-     - 9.4 mV
-     - 5.9 mV
-     - 0.7 mV
-     - 0.8 mV
-     - 34.2 mV
+   * - Main gate's rise from the envelope bias, at P1dB (mV)
+     - 8.4 / 11.3
+     - 6.8 / 8.0
+     - 0.7 / 1.0
+     - 1.4 / 1.4
+     - 33.7 / 42.3
      - extracted core
-   * - imd3_dbc, two tones on the model
-     - -30.80 dBc
-     - -30.50 dBc
-     - -30.92 dBc
-     - -28.45 dBc
-     - -31.81 dBc
+   * - imd3_dbc, two tones on the model (dBc)
+     - -30.66 / -30.58
+     - -30.54 / -30.49
+     - -30.81 / -30.91
+     - -28.57 / -28.67
+     - -31.56 / -31.25
      - model
-   * - imd3_est_dbc, from the ramp bench's own tables
-     - -30.79 dBc
-     - -30.48 dBc
-     - -30.90 dBc
-     - -28.46 dBc
-     - -31.81 dBc
+   * - imd3_est_dbc, from the ramp bench's own tables (dBc)
+     - -30.66 / -30.60
+     - -30.55 / -30.52
+     - -30.82 / -30.94
+     - -28.57 / -28.68
+     - -31.57 / -31.25
      - extracted core
-   * - Gain error of the model
-     - 0.006 dB
-     - 0.006 dB
-     - 0.005 dB
-     - 0.004 dB
-     - 0.008 dB
-     - model against the extracted core
-   * - Phase error of the model
-     - 0.017 deg
-     - 0.015 deg
-     - 0.017 deg
-     - 0.017 deg
-     - 0.013 deg
-     - model against the extracted core
-   * - Function gain 1 us after PD falls
-     - 27.29 dB
-     - 26.27 dB
-     - 27.79 dB
-     - 30.45 dB
-     - 22.53 dB
+   * - S11 at the centre (dB)
+     - -18.04 / -22.84
+     - -15.42 / -20.90
+     - -16.89 / -24.42
+     - -17.17 / -16.75
+     - -18.02 / -19.71
      - extracted core
-   * - Gain in power-down, same bench
-     - -87.6 dB
-     - -87.8 dB
-     - -87.4 dB
-     - -88.1 dB
-     - -87.1 dB
+   * - V(gm)/V(dd) at the centre (dB)
+     - 0.70 / 0.70
+     - 0.28 / 0.29
+     - 0.33 / 0.33
+     - 1.27 / 1.31
+     - 1.16 / 1.20
+     - extracted core
+   * - Function gain 1 us after PD falls (dB, band 5)
+     - 27.65
+     - 25.93
+     - 27.74
+     - 31.32
+     - 23.21
+     - extracted core
+   * - Gain in power-down, same bench (dB, band 5)
+     - -89.1
+     - -89.9
+     - -89.3
+     - -89.1
+     - -88.2
      - extracted core
 
-IMD3 at ff_cold, -28.5 dBc, is worse than at tt, where the specification holds
-it. The two IMD3 figures differ
-only in the ramp they come from: the model bench runs its own ramp on 10 ps
-trapezoidal steps, the ramp bench on 10 ps Gear steps. The main gate's rise is
-the envelope bias at work: largest at ff and 85 C, where the fixed bias lacks
-expansion, and under a millivolt at -40 C.
+IMD3 at ff_cold, -28.6 dBc, is worse than at tt, where the specification holds
+it. The two IMD3 figures differ only in the ramp they come from: the model bench
+runs its own ramp on 10 ps trapezoidal steps, the ramp bench on 10 ps Gear
+steps. The main gate's rise is the envelope bias at work: largest at ff and
+85 C, where the fixed bias lacks expansion, and about a millivolt at -40 C.
+V(gm)/V(dd) is the main gate's small-signal swing against the driver drain's,
+which the envelope detector senses. It is the same at both centres within
+0.05 dB, so the boost acts alike in both bands.
 
 Typical curves
 --------------
@@ -189,14 +197,16 @@ Typical curves
 .. image:: plots/gain.png
 .. image:: plots/ampm.png
 .. image:: plots/pae.png
+.. image:: plots/sparam_bands.png
 .. image:: plots/sparam.png
 
-The small-signal gain peaks well below the carrier, near 560 MHz (34.2 dB at tt
-and 38.8 dB at ff_cold in the CI run of commit d158ac0), and falls about 0.03 dB/MHz through 836.5 MHz, so the
-band from 824 to 849 MHz sees about 0.7 dB of gain slope. K stays above 1 and
-B1 positive from 50 MHz to 6 GHz at every corner, so the peak is not an
-instability, but the filtering ahead of the PA must take care of signals near
-560 MHz.
+Across each band the gain is flat within 0.17 dB (band 5) and 0.27 dB (band 8)
+at every corner, and S11 stays under -15 dB at both centres (CI run of commit
+2cde3d7). Below the bands the small-signal gain peaks near 430 MHz, at 36.0 dB
+at tt and 40.2 dB at ff_cold, 8 dB above its in-band value, and S11 rises
+towards -5 dB there. K stays above 1 and B1 positive from 50 MHz to 6 GHz at
+every corner, so the peak is not an instability, but the filtering ahead of the
+PA must take care of signals near 430 MHz.
 
 Ports
 -----
@@ -211,7 +221,7 @@ Ports
    * - RFIN
      - input
      - 50 ohm
-     - RF input, 836.5 MHz
+     - RF input, 824 to 849 and 880 to 915 MHz
    * - RFOUT
      - output
      - 50 ohm
@@ -272,7 +282,7 @@ gain row 1 us after that, with a -15 dBm carrier throughout. The pd bench powers
 up with PD high and no input and reads the currents and the stack's Vds once
 every node has settled, a second time with VDD at 0 and VDDPA at 3.6 V.
 
-.. list-table:: Power-down, pd bench in the CI run of commit d158ac0, extracted bias
+.. list-table:: Power-down, pd bench in the CI run of commit 2cde3d7, extracted bias
    :header-rows: 1
 
    * - Corner
@@ -302,7 +312,7 @@ every node has settled, a second time with VDD at 0 and VDDPA at 3.6 V.
 
 The function bench's gain 1 us after PD falls and its gain in power-down, in
 the same run, are in the further figures above. The quiescent bench reads
-66.6 mW at tt with PD low (12.28 mA in the main stage).
+66.6 mW at tt with PD low (12.47 mA from VDDPA), in the same run.
 
 Application circuit
 -------------------
@@ -310,8 +320,9 @@ Application circuit
 The lumped parts below are outside the drawn core and the main stage. Each
 inductor is L in parallel with 15 w0 L, in series with 0.5 ohm of winding
 resistance, so that its loss does not carry the DC current. Each lumped
-capacitor is C in series with 1 / (15 w0 C). The input match uses the kit's
-resistor and MIM capacitors with a lumped inductor.
+capacitor is C in series with 1 / (15 w0 C). Beside their lumped parts, the
+input and interstage matches use the kit's resistors and MIM capacitors, listed
+as kit parts.
 
 .. list-table::
    :header-rows: 1
@@ -320,27 +331,40 @@ resistor and MIM capacitors with a lumped inductor.
      - Value
      - Q at 836.5 MHz
      - Place
+   * - Input shunt capacitor
+     - 2.3 pF (cap_mim_m3_1, 34 by 34 um)
+     - kit part
+     - RFIN to VSS, with the input inductor an L-section
    * - Input series resistor
-     - 26 ohm (four res_high_po, 5.73 by 0.6 um; an operating point with
-       the kit's tt models)
+     - 6 ohm (seventeen res_high_po, 5.73 by 0.5 um, mostly their contact
+       heads), sets the driver's gain
      - kit part
      - RFIN to the input DC block
    * - Input DC block
-     - about 5 pF (cap_mim_m3_1, 50 by 50 um)
+     - about 20 pF (cap_mim_m3_1, 100 by 100 um)
      - kit part
-     - in series, resonates with the input inductor
+     - in series, large so that the arm moves little between the bands
    * - Input inductor
-     - 18.5 nH
+     - 9.7 nH
      - 15
      - in series to the driver gate
    * - Interstage feed
      - 14.5 nH
      - 15
-     - VDD to the driver drain, cancels its output capacitance
+     - VDD to the driver drain
+   * - Driver drain shunt
+     - 4.8 pF (three cap_mim_m3_1, 28 by 28 um)
+     - kit part
+     - driver drain to VSS, holds the gain flat across each band
    * - Interstage series inductor
-     - 9.5 nH
+     - 11.25 nH
      - 15
-     - driver drain to the interstage DC block
+     - driver drain to the arm resistor, resonant with the main gate near
+       867 MHz
+   * - Interstage arm resistor
+     - 4.6 ohm (twenty-two res_high_po, 5.73 by 0.5 um)
+     - kit part
+     - in series, sets the main gate's swing against the driver drain's
    * - Interstage DC block
      - 5.0 pF
      - 15
@@ -382,26 +406,38 @@ constant-drive transient 3 dB below input P1dB it agrees within 0.008 dB and
 Limits of use
 -------------
 
-- Output P1dB at ff_hot is 14.15 dBm, 0.15 dB above the limit, in the CI run
-  of commit d158ac0. A larger boost mirror gave 15.44 dBm there but cost
-  0.5 dB of IMD3 at tt (design notes, "Envelope-following main bias"). The
-  main stage and the envelope bias are still schematics; their layouts are
-  open (signoff/pending), and their parasitics may move this figure.
-- The five corner crossings that ``make crossings`` runs meet every row
-  (design notes, "Corner crossings with the envelope bias"). Output P1dB there
-  is 15.8 to 17.8 dBm.
-- The linearizer does not halve AM-PM. The PA without it reads less AM-PM than
-  the PA with it (0.11 against 0.78 deg at tt), so VLIN sits on the
-  over-correcting side.
-- S11 at tt is -9.995 dB, just outside the stretch row's -10 dB, and the
-  small-signal gain peaks near 560 MHz, 7 dB above its in-band value (see the
-  typical curves).
-- IMD3 with the envelope bias is 0.30 dB worse on the transistors than on the
-  memoryless model at tt (twotone row), and -28.5 dBc on the model at ff_cold.
-- Each stacked device is designed for a peak Vds under 2.0 V at P1dB. Drive
-  beyond each ramp's end, 4 dB past its own P1dB, was not characterised.
-- The matches assume a 50 ohm source and load. No load mismatch, ESD or
-  package was simulated.
+- The PA serves band 5 and band 8 on one tuning. Output P1dB is at least
+  14.95 dBm at every corner in both bands in the CI run of commit 2cde3d7,
+  lowest at ff_hot, where the envelope bias carries it. The main stage and the
+  envelope bias are still schematics; their layouts are open (signoff/pending),
+  and their parasitics will move the stack's swing division and this figure.
+- The corner crossings that ``make crossings`` runs are in the design notes
+  ("Corner crossings in both bands").
+- The linearizer reduces AM-PM but does not halve it: the PA without it reads
+  0.98 deg at tt against 0.55 deg with it (stretch row ampm_halved, 1.76).
+  AM-PM is largest at ff_hot, 1.44 deg in band 5 and 2.11 deg in band 8.
+- The small-signal gain peaks near 430 MHz, 8 dB above its in-band value (see
+  the typical curves).
+- IMD3 at tt is within 0.66 dB of its -30 dBc row in band 5 and 0.58 dB in
+  band 8, on the model. The model is memoryless, and the envelope bias's path
+  (under 8 ns) gives the transistors memory that it lacks: at 4 MHz spacing at
+  tt they read 0.10 dB worse than the model (twotone row). The fourth design
+  review's own two-tones at ff_hot, before this tuning, read up to 1.3 dB worse
+  than the model at 4 MHz spacing and more at 10 MHz, so IMD3 and ACLR of a
+  modulated signal at ff and 85 C are not covered by the model yet.
+- Each stacked device is designed for a peak Vds under 2.0 V at P1dB into
+  50 ohm (1.62 V at most, ss_cold). Overdrive and load mismatch are beyond
+  the specification and have no bench in the project yet. The fourth design
+  review's runs at ff_cold, on the design before this tuning, put the top
+  device at 2.55 V into a 3:1 VSWR at the worst of four phases and at 2.05 V
+  with 10 dB of overdrive into 50 ohm, so neither is a safe condition of use.
+- Every wake-up from power-down pulls the driver's gate below VSS for about
+  150 ns through the linearizer's coupling capacitor, and the fourth design
+  review read 2.28 V from the driver's gate to its drain at ff_cold. This is
+  open; until it is mended, the driver's oxide sees more than its 2.0 V
+  design target on every wake-up at the fast corners.
+- The matches assume a 50 ohm source and load. No ESD or package was
+  simulated.
 
 Drawn core
 ----------

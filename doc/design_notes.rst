@@ -1561,6 +1561,12 @@ S11 at -15.4 dB or better, and S11 at tt is -18.0 and -22.8 dB at the two
 centres. These are now project rows (gain_flatness, gain_flatness_band8,
 drive_ratio, s11_centres and gain_ceiling_band8).
 
+The retune moved the gain peak below the bands from about 560 MHz to about
+430 MHz and raised it: 36.0 dB at tt and 40.2 dB at ff_cold (CI run of commit
+2cde3d7), against 34.2 and 38.8 dB near 560 MHz before (CI run of commit
+d158ac0). K stays above 1 there, so it is a matter for the filtering ahead of
+the PA, which the datasheet states, and not a row.
+
 A 6.7 ohm arm (V(gm)/V(dd) 0.65 dB at ff_hot) was tried as well. With the
 stack's gate capacitors below it raised ff_hot's P1dB from 14.95 to 15.34 dBm
 in band 5 and from 15.22 to 15.60 dBm in band 8 (``signoff sim`` ramps,
@@ -1629,3 +1635,56 @@ is unchanged.
 Peak Vds rose to 1.65 V at ss_cold and 1.63 V at tt (XM4), inside 2.0 V, and
 pd_vds (0.99 V at ff_cold), the quiescent power (66.6 mW at tt) and bias_tau
 (42.4 ns) did not move.
+
+With the retuned matches, the same capacitors give these figures in the whole
+CI run of commit 2cde3d7 (least / peak Vds at P1dB, V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, band
+     - P1dB
+     - XM1
+     - XM2
+     - XM3
+     - XM4
+   * - ff_hot, 5
+     - 14.95 dBm
+     - 0.171/1.213
+     - 0.211/1.177
+     - 0.277/1.079
+     - 0.239/1.261
+   * - ss_hot, 5
+     - 15.41 dBm
+     - 0.199/1.096
+     - 0.187/1.092
+     - 0.182/1.088
+     - 0.152/1.493
+   * - ff_hot, 8
+     - 15.22 dBm
+     - 0.162/1.226
+     - 0.212/1.203
+     - 0.280/1.091
+     - 0.243/1.260
+   * - ss_hot, 8
+     - 15.48 dBm
+     - 0.199/1.100
+     - 0.191/1.097
+     - 0.187/1.076
+     - 0.156/1.466
+
+P1dB at ff_hot in band 5 is 0.8 dB lower than on the old matches (15.73 dBm),
+because the new interstage gives the envelope detector a little less of the
+drive there (see "One tuning for both bands"). XM1 is still the first to its
+knee at ff_hot, but XM2 and XM4 are now within 0.04 to 0.07 V of it.
+
+Whole run in both bands
+-----------------------
+
+The whole CI run of commit 2cde3d7 (clean clone, empty HOME, 8 cores, nothing
+else on the machine) ended in SIGNOFF PASS for pa and core in 22.1 minutes and
+106.4 CPU minutes. Band 8 doubled the ramps and model benches, yet the run is
+shorter than the loaded one-band runs of commits d158ac0 and e9f410c (35.1 and
+36.9 minutes, about 150 CPU minutes): a ramp took 3.7 to 4.5 minutes here
+against 8 to 10 minutes in those runs, which shared the machine with other
+work. The cost row has left the pending list.

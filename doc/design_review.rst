@@ -223,7 +223,7 @@ own decks (series current probes in power-down, constant drive at ff and 85 C,
 a transistor two-tone at tt), and a reviewer with only the specification, the
 plan and the project read the plan's second phase. Its cases G1 to G11 follow.
 "CI d158ac0" is the whole clean-clone CI run of commit d158ac0 that the README
-quotes; every figure below comes from it unless the cell names another run.
+quoted in that round; every figure below comes from it unless the cell names another run.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +261,9 @@ quotes; every figure below comes from it unless the cell names another run.
        stretch row by 0.01 dB.
      - risk
      - Both matches centred on 836.5 MHz.
-     - Not done in this round (see the pending list).
+     - Not done in that round. Done with the second band (H3): S11 at tt
+       -18.04 dB at 836.5 MHz and gain flat within 0.17 dB across band 5
+       (CI 2cde3d7, stretch row s11 and project row gain_flatness).
    * - G5. An envelope-following bias adds memory that the memoryless model
        cannot hold.
      - serious
@@ -320,8 +322,9 @@ corners (commit c37aca9) and ran its own decks: constant drive at ff_hot,
 ss_hot and 897.5 MHz, transistor two-tones at 1, 4 and 10 MHz spacing,
 power-down asserted and released under drive, 3:1 VSWR and overdrive at
 ff_cold. A reviewer with only the specification, the plan and the project then
-read the plan's third phase. Its cases H1 to H11 follow. "CI RUN" is the whole
-clean-clone CI run that the README quotes.
+read the plan's third phase. Its cases H1 to H11 follow. "CI 2cde3d7" is the
+whole clean-clone CI run of commit 2cde3d7 that the README quotes; every figure
+below comes from it unless the cell names another run.
 
 .. list-table::
    :header-rows: 1
@@ -338,26 +341,29 @@ clean-clone CI run that the README quotes.
        take part of XM1's swing. The ladder's DC split and the load line were
        tried and left as they were (design notes, "Stack gate capacitors for
        the hot corners").
-     - The ramp prints each device's least and peak Vds at P1dB. Rows p1db,
-       p1db_band8 and vds_peak at every corner; the project's target of
-       14.5 dBm at every corner in both bands (README). To be checked again
-       on the extracted main stage, whose layout is open.
+     - The ramp prints each device's least and peak Vds at P1dB. Rows p1db
+       and p1db_band8 at every corner, at least 14.95 dBm (ff_hot, band 5),
+       inside the project's aim of 14.5 dBm; vds_peak at most 1.62 V
+       (ss_cold). To be checked again on the extracted main stage, whose
+       layout is open.
    * - H2. The envelope boost has memory that the memoryless model lacks
        (IMD3 at ff_hot 1.3 dB worse at 4 MHz spacing than the model).
      - serious
      - Open. The model is to carry the boost as a first-order state, with
        tables from runs with a fixed boost current at three levels.
      - Open: the twotone bench at tt and ff_hot at 10 MHz, transistors
-       against the model. Today the twotone row holds at tt at 4 MHz.
+       against the model. Today the twotone row holds at tt at 4 MHz
+       (0.10 dB).
    * - H3. Band 8 is not met by the band-5 tuning (P1dB 13.2 dBm at ff_hot,
        S11 -7.8 dB at tt).
      - serious
      - One tuning for both bands: the interstage arm resonant with the main
        gate near 867 MHz, a shunt at the driver drain, an L-section at the
        input (design notes, "One tuning for both bands"). No band pin.
-     - The eleven locked band-8 rows at their corners, and the project rows
-       gain_flatness, gain_flatness_band8, s11_centres and
-       gain_ceiling_band8.
+     - The eleven locked band-8 rows at their corners, all met (p1db_band8
+       at least 15.22 dBm). Project rows gain_flatness (0.17 dB at most),
+       gain_flatness_band8 (0.27 dB), s11_centres (-18.04 dB at tt) and
+       gain_ceiling_band8 (32.92 dB at ff_cold).
    * - H4. Every wake-up pulls the driver's gate to -0.76 V through CP, and
        the driver's gate-drain voltage reaches 2.28 V at ff_cold.
      - serious
@@ -374,7 +380,8 @@ clean-clone CI run that the README quotes.
      - minor
      - The cost is measured on a whole clean-clone run with nothing else on
        the machine.
-     - The README's cost figures, from CI RUN.
+     - The README's cost figures: CI 2cde3d7 took 22.1 minutes and
+       106.4 CPU minutes with nothing else on the machine.
    * - H7. The wake-up fix named the wrong cause (RF, not CP's charge).
      - serious
      - The plan now names CP's charge. The fix is open with H4.
@@ -385,7 +392,8 @@ clean-clone CI run that the README quotes.
      - No band pin is built, so no switch exists. The lock gained
        stability_k_band8 and stability_b1_band8, which sweep the single
        state at 897.5 MHz.
-     - Rows stability_k_band8 and stability_b1_band8 at every corner.
+     - Rows stability_k_band8 and stability_b1_band8 at every corner (K at
+       least 131.8, B1 at least 0.0087).
    * - H9. Two ramps, with and without the boost, cannot fit a model's
        boost state.
      - serious
@@ -398,8 +406,8 @@ clean-clone CI run that the README quotes.
      - The retuned interstage holds V(gm)/V(dd) within 0.05 dB between the
        centres at every corner. The boost mirror was sized again after the
        matches and stays at 14 units.
-     - Project row drive_ratio (sparam, every corner). Row p1db_band8 at
-       ff_hot.
+     - Project row drive_ratio (sparam, every corner, 0.041 dB at most). Row
+       p1db_band8 at ff_hot, 15.22 dBm.
    * - H11. A planted BAND fault would not fail its row.
      - minor
      - No band pin is built, so there is no BAND fault.

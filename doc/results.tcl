@@ -140,7 +140,8 @@ foreach configuration {pa core} {
             foreach corner $corners {
                 set cell ""
                 foreach pair $pairs {
-                    if {[lindex $pair 0] eq $corner} {
+                    # A row with an at key names its corner first, then its parameters.
+                    if {[lindex [lindex $pair 0] 0] eq $corner} {
                         set cell [lindex $pair 1]
                     }
                 }
