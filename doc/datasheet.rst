@@ -395,13 +395,14 @@ in rising input amplitude. A short or malformed table stops the simulation.
 bench does, and ``model/pa_envelope_tb.sv`` is its self-checking testbench.
 Icarus 13 builds both with ``iverilog -g2012``.
 
-The model bench writes one table a corner, ``model.table`` in its run folder,
+The model bench writes one table a corner and band, ``model.table`` in its run folder,
 from its own ramp on the extracted core, one row per 0.05 dB of drive from
 -21 dBm to where that ramp ended.
 It is a quasi-static model: it has no memory, no frequency response and no
 harmonics, and it holds only over the span of the ramp. Against a
 constant-drive transient 3 dB below input P1dB it agrees within 0.008 dB and
-0.017 deg at every corner (results above).
+0.005 deg at every corner in both bands (results above). Each band has its own
+tables, made from a ramp at that band's centre.
 
 Limits of use
 -------------

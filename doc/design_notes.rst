@@ -1688,3 +1688,65 @@ shorter than the loaded one-band runs of commits d158ac0 and e9f410c (35.1 and
 36.9 minutes, about 150 CPU minutes): a ramp took 3.7 to 4.5 minutes here
 against 8 to 10 minutes in those runs, which shared the machine with other
 work. The cost row has left the pending list.
+
+Corner crossings in both bands
+------------------------------
+
+``make crossings`` at commit f020a39 (the design of CI run 2cde3d7) ran the
+sparam and ramp benches at the five crossings in both bands, and the bias and
+quiescent benches once, on the extracted driver, linearizer and bias. Every
+figure that a locked or project row judges at the five corners is inside its
+limit at the crossings too:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - P1dB, band 5 / 8
+     - Peak Vds
+     - AM-PM
+     - Gain, band 5 / 8
+     - Flatness
+     - Quiescent power
+   * - ff, 85 C, 1.98/3.6 V
+     - 17.13 / 17.44 dBm
+     - 1.50 V
+     - 0.92 deg
+     - 27.52 / 27.18 dB
+     - 0.19 dB
+     - 90.6 mW
+   * - ss, 85 C, 1.98/3.6 V
+     - 17.68 / 17.81 dBm
+     - 1.72 V
+     - 1.61 deg
+     - 27.78 / 27.45 dB
+     - 0.21 dB
+     - 78.0 mW
+   * - ss, -40 C, 1.98/3.6 V
+     - 17.90 / 17.99 dBm
+     - 1.81 V
+     - 2.26 deg
+     - 30.23 / 29.82 dB
+     - 0.27 dB
+     - 75.4 mW
+   * - ff, -40 C, high passives, 1.98/3.6 V
+     - 16.23 / 16.10 dBm
+     - 1.55 V
+     - 1.09 deg
+     - 33.53 / 33.10 dB
+     - 0.29 dB
+     - 88.3 mW
+   * - ss, 85 C, low passives, 1.62/3.0 V
+     - 16.72 / 16.92 dBm
+     - 1.60 V
+     - 1.58 deg
+     - 25.87 / 25.54 dB
+     - 0.17 dB
+     - 56.3 mW
+
+Peak Vds, AM-PM and flatness are the worse of the two bands. The largest peak
+Vds, 1.81 V at ss, -40 C and 3.6 V, is the top device's. S11 at the centres is
+-15.5 dB or better, the drive ratio's difference 0.05 dB at most, K at least
+158 and B1 positive, the slowest bias node 41.8 ns, the envelope path 7.7 ns,
+the replica's ripple 4.24 % and the driver gate's shift 0.29 mV at most, and
+every junction stays reverse-biased (-0.091 V at worst).
