@@ -17,7 +17,7 @@ Every block is a hand-written SPICE subcircuit in `cells/`. The driver, lineariz
 
 ## Results
 
-"CI 2cde3d7" is a whole `bash .ci/run` in a clean clone of commit 2cde3d7, with an empty HOME and a copy of the shared folder beside it, on 8 cores with nothing else running on the machine. It took 22.1 minutes and 106.4 minutes of CPU (6,336 s user, 48 s system), inside the 30 minutes and 150 CPU minutes aimed at. `make test` gave 113 passed, 0 failed. signoff/core.toml ended in SIGNOFF PASS: DRC, LVS and extraction of the drawn driver, linearizer and bias, the function row at all five corners on the drawn core, and its layout fault (a main-mirror finger left out) failing LVS. signoff/pa.toml ended in SIGNOFF PASS: all 40 spec items at all five corners in both bands, and its three planted faults each failing their row. The figures simulate the driver, linearizer and bias from their merged extractions (capacitance only); the main stage, the envelope bias, the matches and the linearizer inductor are schematics (their layouts stand in signoff/pending). The datasheet (`doc/datasheet.rst`) has every corner's figure from the same run. A whole run of commit 36ccb85, which changes only the docs, the Makefile's crossings target and the pending list, ended the same way with the same figures (pd_current and pd_vds differing in the sixth digit) in 19.1 minutes and 97.8 CPU minutes (5,824 s user, 44 s system), also on a quiet machine.
+"CI 2cde3d7" is a whole `bash .ci/run` in a clean clone of commit 2cde3d7, with an empty HOME and a copy of the shared folder beside it, on 8 cores with nothing else running on the machine. It took 22.1 minutes and 106.4 minutes of CPU (6,336 s user, 48 s system), inside the 30 minutes and 150 CPU minutes aimed at. `make test` gave 113 passed, 0 failed. signoff/core.toml ended in SIGNOFF PASS: DRC, LVS and extraction of the drawn driver, linearizer and bias, the function row at all five corners on the drawn core, and its layout fault (a main-mirror finger left out) failing LVS. signoff/pa.toml ended in SIGNOFF PASS: all 40 spec items at all five corners in both bands, and its three planted faults each failing their row. The figures simulate the driver, linearizer and bias from their merged extractions (capacitance only); the main stage, the envelope bias, the matches and the linearizer inductor are schematics (their layouts stand in signoff/pending). The datasheet (`doc/datasheet.rst`) has every corner's figure from the same run. A whole run of commit 36ccb85, which changes only the docs and their generators (results table, plots), the crossings target and its configuration, and the pending list, ended the same way with the same figures (pd_current and pd_vds differing in the sixth digit) in 19.1 minutes and 97.8 CPU minutes (5,824 s user, 44 s system), also on a quiet machine.
 
 Rows ending in _band8 hold at 897.5 MHz, the others at 836.5 MHz. The rows from gain_ceiling down are the project's own; the rest are the specification's. signoff/core.toml's function row, on the drawn core, read the same figures as pa's.
 
