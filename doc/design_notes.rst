@@ -1567,6 +1567,14 @@ The retune moved the gain peak below the bands from about 560 MHz to about
 d158ac0). K stays above 1 there, so it is a matter for the filtering ahead of
 the PA, which the datasheet states, and not a row.
 
+The 4.6 ohm arm first failed the p1db row at ff_hot. On the old stack
+capacitors it gave V(gm)/V(dd) 1.19 dB there against 1.12 dB before, yet the
+envelope boost at P1dB fell from 34 to 23 mV and P1dB from 14.15 to 13.56 dBm
+in band 5 (``signoff sim`` ramp at commit aa2a4d3): the ratio's level, not
+only its change between the bands, sets how much of the drive the detector
+sees. The larger stack gate capacitors below mended it (14.95 dBm in the CI
+run of commit 2cde3d7).
+
 A 6.7 ohm arm (V(gm)/V(dd) 0.65 dB at ff_hot) was tried as well. With the
 stack's gate capacitors below it raised ff_hot's P1dB from 14.95 to 15.34 dBm
 in band 5 and from 15.22 to 15.60 dBm in band 8 (``signoff sim`` ramps,
