@@ -4,7 +4,7 @@ LAYOUT_CELLS := pa_driver pa_linearizer pa_bias pa_envbias pa_main
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: test ramp layout plots curves results crossings signoff clean
+.PHONY: test ramp layout plots curves results model-plots crossings spacing signoff clean
 
 test:
 	tclsh tests/run.tcl
@@ -65,6 +65,34 @@ RESULTS_NAME = signoff run at $(shell git describe --always --dirty)
 results:
 	tclsh doc/results.tcl $(RESULTS_RUN) "$(RESULTS_NAME)" > build/results.rst
 	mv build/results.rst doc/results.rst
+
+# TONE SPACING
+# The model bench at tt and ff_hot in both bands with a 1 MHz two-tone beside its
+# 4 and 10 MHz ones, for the datasheet's curve of IMD3 against spacing. Each
+# 1 MHz transistor run spans 2.2 us, too long for every corner in CI.
+spacing: layout
+	mkdir -p build/spacing
+	signoff sim $(CONFIG) model --corner tt,ff_hot --samples 0 --at extra_spacing=1e6 > build/spacing/model.txt 2>&1
+	cat build/spacing/model.txt
+
+# MODEL FIGURES
+# The datasheet's ACLR table and its two model curves: ACLR against output power
+# from the model bench's folders of a whole run (MODEL_RUN, named by
+# MODEL_NAME), and IMD3 against tone spacing from a make spacing run (named by
+# SPACING_NAME).
+MODEL_RUN := build/signoff/pa/spec/model
+MODEL_NAME = signoff run at $(shell git describe --always --dirty)
+SPACING_RUN := build/signoff/pa.sim.model/spec/model
+SPACING_NAME = make spacing at $(shell git describe --always --dirty)
+
+model-plots:
+	mkdir -p build/plots doc/plots
+	tclsh doc/model_figures.tcl table $(MODEL_RUN) "$(MODEL_NAME)" > build/aclr.rst
+	mv build/aclr.rst doc/aclr.rst
+	tclsh doc/model_figures.tcl spacing $(SPACING_RUN) build/plots/spacing.dat
+	gnuplot -e "models='$(MODEL_RUN)'; spacing='build/plots/spacing.dat'; output='doc/plots'; \
+	    source='$(MODEL_NAME), model on the extracted core'; \
+	    spacing_source='$(SPACING_NAME), transistors and model on the extracted core'" doc/model.gp
 
 # CROSSINGS
 # The corners that CI does not run, each bench at all six at once. The design

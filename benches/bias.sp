@@ -22,10 +22,6 @@ imain_gate2 0 x1.xmain.g2 dc 0 ac 0
 imain_gate3 0 x1.xmain.g3 dc 0 ac 0
 imain_gate4 0 x1.xmain.g4 dc 0 ac 0
 
-* ENVELOPE STEP
-* A 5 uA step drawn from the envelope detector's mirror node, about two thirds of the
-* detector's mean current at P1dB at ff_hot, stands in for a step in the drive.
-ienvelope x1.xenv.mirror 0 dc 0 pulse(0 5u 100n 1n 1n 1 2)
 
 .control
 set num_threads=1
@@ -109,17 +105,9 @@ let tau_worst_ns = max(tau_worst_ns, tau_main_gate4_ns)
 alter @imain_gate4[acmag] = 0
 
 echo "tau_worst_ns = $&tau_worst_ns"
-
-* ENVELOPE PATH
-* Time from the step until the CS gate has made 63 % of its move.
-tran 0.1n 300n 0 0.1n
-meas tran gate_before avg v(x1.gm) from=80n to=100n
-meas tran gate_after avg v(x1.gm) from=280n to=300n
-let envelope_rise_mv = 1000*(gate_after - gate_before)
-let gate_mark = gate_before + 0.632*(gate_after - gate_before)
-meas tran envelope_mark when v(x1.gm)=$&gate_mark rise=1 from=100n
-let envelope_tau_ns = 1e9*(envelope_mark - 100n)
-echo "envelope_rise_mv = $&envelope_rise_mv"
-echo "envelope_tau_ns = $&envelope_tau_ns"
 .endc
+
+* ENVELOPE STEP
+* Its own control section runs after the one above.
+.include $ROOT/benches/envelope_step.spice
 .end

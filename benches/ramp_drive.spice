@@ -12,7 +12,7 @@ rload RFOUT 0 50
 bsource source 0 v = {astart}*pow(10, max(time-{hold}, 0)*{rate}/20)*sin(6.283185307179586*{f0}*time)
 rsource source RFIN 50
 
-.save v(source) v(RFOUT) v(VDD) v(VDDPA) i(vvdd) i(vvddpa)
+.save v(source) v(RFOUT) v(VDD) v(VDDPA) i(vvdd) i(vvddpa) v.x1.vboost#branch
 
 * The including deck sets the method and step_max, the largest time step.
 .csparam tmax={step_max}

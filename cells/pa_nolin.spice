@@ -12,7 +12,8 @@ xout dm RFOUT VDDPA VSS pa_match_out
 
 * BIAS
 xbias IREF PD VDD VDDPA VSS vgd1 vgdc vgm1 vgm2 vgm3 vgm4 vlin idet pa_bias
-xenv dd boost idet IREF VDD VSS pa_envbias
+xenv dd boost_env idet IREF VDD VSS pa_envbias
+vboost boost_env boost 0 $ boost current into the main gate's bias node, read by the model bench
 
 * WIRE LOADS
 * RF nets run about 100 um on metal 4 and 5, bias nets about 200 um on metal 2.

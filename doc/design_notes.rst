@@ -2252,3 +2252,139 @@ no row holds away from tt, reads -28.1 dBc at ss, 85 C with low passives and
 -28.5 dBc at ff, -40 C with high passives. Before this run the crossings
 configuration still simulated the main stage and envelope bias from their
 schematics; it now lists their layouts as signoff/pa.toml does.
+
+Speed of the envelope path
+--------------------------
+
+The envelope path reads 7.32 ns at tt and 8.70 ns at ss_hot on the extracted
+core (``signoff sim signoff/pa.toml bias --corner tt,ss_hot --samples 0`` at
+commit bb418bd), 29 degrees of lag at 10 MHz of envelope. Its parts were read
+on the same netlists in a scratch deck with signoff's header and .spiceinit,
+from small-signal currents into the mirror node, BOOST and VGM1, from the
+admittance at BOOST with VGM1 held, and from a 70 uA step straight into BOOST
+(tt / ss_hot, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Resistance
+     - Capacitance
+     - Time constant
+   * - Mirror node
+     - 31 / 35 kohm
+     - about 56 fF, 21 fF of it wiring
+     - 1.76 / 1.99 ns
+   * - BIAS node, VGM1 held
+     - 254 / 295 ohm (XRiso1)
+     - 13.1 / 13.9 pF: XCbypass 6.0 pF, and 6.7 pF on the gate through
+       XRdamp, mostly the interstage's 5 pF DC block to the driver drain
+     - 3.3 / 4.1 ns
+   * - VGM1 with BIAS open
+     - 99 / 112 ohm (the replica's 1/gm)
+     - XCfilter 14.4 pF
+     - 1.4 / 1.6 ns
+   * - Gate behind XRdamp
+     - 39 ohm
+     - 6.7 pF
+     - 0.26 ns
+
+From BOOST the gate sees 353 / 406 ohm, 3 dB down at 5.3 / 6.5 ns, and a step
+into BOOST reaches 63 % in 5.76 / 6.90 ns, so the mirror node adds 1.6 /
+1.8 ns. Most of the path is the BIAS node: XRiso1 and the replica's 1/gm in
+series, against XCbypass and the gate side. XCfilter sits behind XRiso1 and
+hardly counts.
+
+Each lever was then tried on the schematic, with pa_bias, pa_envbias and
+pa_main simulated from their schematics (their layouts left out of a scratch
+copy of the configuration) and the unchanged schematic as the baseline:
+``signoff sim signoff/pa.toml bias --corner tt,ss_hot``, ``ramp --corner
+ff_hot`` and ``model --corner tt``, all with ``--samples 0``. A larger boost
+mirror keeps the boost's size where a change lowers the resistance from BOOST,
+with the standing current's return scaled alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - envelope_tau_ns, tt / ss_hot
+     - P1dB at ff_hot, band 5 / 8
+     - replica_ripple_pct at ff_hot
+     - imd3_dbc at tt, band 5 / 8
+   * - None
+     - 6.46 / 7.76
+     - 15.37 / 15.67 dBm
+     - 4.24
+     - -30.26 / -30.21 dBc
+   * - XCfilter 12.6 pF
+     - 6.42 / 7.71
+     - 15.37 / 15.67 dBm
+     - 4.80
+     - -30.26 / -30.21 dBc
+   * - XCbypass 5.0 pF
+     - 6.12 / 7.29
+     - 15.10 / 15.14 dBm
+     - 4.53
+     - -30.31 / -30.38 dBc
+   * - XRiso1 208 ohm, XCfilter 19.8 pF, boost mirror 16
+     - 6.19 / 7.37
+     - 15.44 / 15.72 dBm
+     - 3.73
+     - -30.25 / -30.20 dBc
+   * - Main replica 24 fingers, its leg 1.44 mA, boost mirror 16
+     - 5.79 / 6.86
+     - 15.33 / 15.63 dBm
+     - 4.07
+     - -30.24 / -30.18 dBc
+   * - Main replica 36 fingers, its leg 2.16 mA, boost mirror 17
+     - 5.60 / 6.63
+     - 15.36 / 15.67 dBm
+     - 3.88
+     - -30.22 / -30.14 dBc
+   * - Standing current 8 uA, its return 28 units
+     - 6.28 / 7.99
+     - not run
+     - not run
+     - not run
+   * - Replica 36 fingers with a main switch of 24, XRiso1 208 ohm,
+       XCfilter 19.8 pF, boost mirror 20
+     - 5.25 / 6.15
+     - 15.35 / 15.63 dBm
+     - 3.52
+     - -30.25 / -30.21 dBc
+
+- XCfilter is the replica_ripple row's margin and buys 0.05 ns.
+- A 5 pF bypass cut 6 % but moved the main gate's swing against the driver
+  drain's by 0.28 dB from 836.5 to 897.5 MHz at ff_cold (sparam bench),
+  against the drive_ratio row's 0.2 dB, and took the boost at P1dB at ff_hot
+  from 37.3 to 28.8 mV.
+- A lower XRiso1 with a larger XCfilter holds the ripple, but the BIAS node
+  keeps its capacitance and the path gains 5 %.
+- More replica fingers at the same current density lower the replica's 1/gm
+  (99 ohm at tt with 12, 50 ohm with 24). The mirror leg's current rises with
+  them through the power-down switch, whose drop takes the mirror's headroom at
+  ss_cold: the main stack's quiescent current there fell from 10.33 to
+  10.07 mA with 24 fingers and to 9.33 mA with 36 (operating points in the
+  scratch deck, schematic). A switch of three times the width restores
+  10.36 mA, so this lever costs a wider switch as well as 0.72 mA of VDD for
+  every 12 fingers.
+- A larger standing current in the mirror diode shortens the mirror node's
+  small-signal time constant from 1.09 to 0.80 ns (schematic, tt) but makes
+  the step slower at ss_hot.
+
+No single lever reaches 20 % at ss_hot. All of them together do on the
+schematic (20.7 % at ss_hot, 18.8 % at tt), and every row run holds there: the
+sparam bench at ss_hot and ff_cold reads a gain ceiling of 33.98 dB, a drive
+ratio change of 0.062 dB and K of at least 152, and the ramp at ss_cold
+16.18 dBm and 1.76 % of ripple. Yet it touches all three drawn bias cells,
+adds 1.44 mA of VDD (2.6 mW at tt), 144 mirror and 16 switch fingers, three
+filter units and six boost mirror and six return units, and the extracted mirror node's wiring does not shrink with it.
+The same change added beside the extracted core in the scratch deck (an ideal
+1.44 mA source for the extra mirror fingers, no wiring for the new parts)
+reads 6.00 / 7.02 ns against 7.32 / 8.70 ns, 18 and 19 % faster. The path is
+left as it is.
+
+The one large term left is the gate side's 6.7 pF, mostly the interstage's DC
+block, which the tuning for both bands sets. With that block at 0.5 pF, as a
+measure only, the schematic path reads 4.74 / 5.71 ns. A faster path would
+come from the interstage, not from the bias cells.

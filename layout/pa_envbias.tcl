@@ -119,6 +119,10 @@ foreach net {idle_drain detector_drain} {
     lassign [span $net] west east
     draw_buses [list $net $detector_bus($net)] [expr {$west - 0.3}] [expr {$east + 0.3}]
 }
+# Labelled so that the bias bench can step the detector's current at its drain.
+lassign [span detector_drain] west east
+pin detector_drain m2 [expr {$west - 0.3}] [expr {$detector_bus(detector_drain) - 0.1}] \
+    [expr {$west - 0.1}] [expr {$detector_bus(detector_drain) + 0.1}]
 
 # The mirror node and the idle mirror's climb straight up from the cascode
 # drains on metal 4, to keep the mirror's pole fast. They land on the gate taps

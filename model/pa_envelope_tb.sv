@@ -1,24 +1,28 @@
 // Self-checking testbench of the PA envelope model on a known table.
 module pa_envelope_tb;
 
-  // The expected figures below belong to tests/cases/model/known.table:
-  //   rows 4
-  //   0.1  1.0  -20
-  //   0.2  1.8  -10
-  //   0.4  3.0   10
-  //   0.8  4.0   30
+  // The expected figures below belong to tests/cases/model/known.table, one
+  // boost level and no detector current, so the state stays at zero:
+  //   a    e    y    p
+  //   0.1  0.0  1.0  -20
+  //   0.2  0.0  1.8  -10
+  //   0.4  0.0  3.0   10
+  //   0.8  0.0  4.0   30
 
   localparam real RADIANS_PER_DEGREE = 3.14159265358979323846 / 180.0;
 
   real in_i = 0.0;
   real in_q = 0.0;
+  real step = 1.0e-9;
+  logic sample = 1'b0;
   real out_i;
   real out_q;
+  real boost;
   logic beyond;
   int passed = 0;
   int failed = 0;
 
-  pa_envelope model (.in_i, .in_q, .out_i, .out_q, .beyond);
+  pa_envelope model (.sample, .step, .in_i, .in_q, .out_i, .out_q, .boost, .beyond);
 
   function automatic real wrapped(input real degrees);
     real turns;
@@ -35,8 +39,11 @@ module pa_envelope_tb;
 
     in_i = amplitude * $cos(phase_deg * RADIANS_PER_DEGREE);
     in_q = amplitude * $sin(phase_deg * RADIANS_PER_DEGREE);
+    sample = 1'b1;
     #1;
-    if ($isunknown(beyond) || out_i != out_i || out_q != out_q) begin
+    sample = 1'b0;
+    #1;
+    if ($isunknown(beyond) || out_i != out_i || out_q != out_q || boost != 0.0) begin
       $display("FAIL %s: unknown or NaN output (%g, %g, beyond %b)", name, out_i, out_q, beyond);
       failed++;
       return;

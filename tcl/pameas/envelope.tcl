@@ -63,8 +63,17 @@ proc pameas::model_errors {transistorGain transistorPhase modelGain modelPhase} 
 }
 
 # TABLE FILE FOR THE MODEL
-# rows of {input amplitude, output amplitude, phase}, as envelope_table gives.
-proc pameas::write_table {path rows {comment ""}} {
+# table is a dict: boost (the forced boost of each level, uA), tau_ns, gain (boost
+# current per detector current) and rows of {input amplitude, settled detector
+# current in uA, then output amplitude and phase at each level}.
+proc pameas::write_table {path table {comment ""}} {
+    set levels [dict get $table boost]
+    set rows [dict get $table rows]
+    foreach row $rows {
+        if {[llength $row] != 2 + 2 * [llength $levels]} {
+            error "a table row holds [llength $row] numbers, not [expr {2 + 2 * [llength $levels]}]: $row"
+        }
+    }
     set channel [open $path w]
     foreach line [split $comment \n] {
         if {$line ne ""} {
@@ -72,10 +81,25 @@ proc pameas::write_table {path rows {comment ""}} {
         }
     }
     puts $channel "rows [llength $rows]"
+    puts $channel "levels [llength $levels]"
+    puts $channel "boost [join [lmap level $levels {format %.6e $level}]]"
+    puts $channel [format "tau_ns %.6f" [dict get $table tau_ns]]
+    puts $channel [format "gain %.6f" [dict get $table gain]]
     foreach row $rows {
-        puts $channel [format "%.9e %.9e %.6f" {*}$row]
+        set line [format "%.9e %.6e" {*}[lrange $row 0 1]]
+        foreach {y p} [lrange $row 2 end] {
+            append line [format " %.9e %.6f" $y $p]
+        }
+        puts $channel $line
     }
     close $channel
+}
+
+# MEMORYLESS TABLE
+# One level, as a table of {input amplitude, output amplitude, phase} rows reads.
+proc pameas::memoryless_table {rows} {
+    return [dict create boost {0.0} tau_ns 0.0 gain 1.0 \
+                rows [lmap row $rows {list [lindex $row 0] 0.0 [lindex $row 1] [lindex $row 2]}]]
 }
 
 # ENVELOPE SAMPLE FILES
@@ -88,6 +112,7 @@ proc pameas::write_samples {path samples} {
     close $channel
 }
 
+# A response line carries the boost state as a third number.
 proc pameas::read_samples {path} {
     set channel [open $path]
     set text [read $channel]
@@ -99,8 +124,13 @@ proc pameas::read_samples {path} {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {[llength $line] != 2 || ![finite [lindex $line 0]] || ![finite [lindex $line 1]]} {
+        if {[llength $line] ni {2 3}} {
             error "garbled sample in $path, line $number: $line"
+        }
+        foreach value $line {
+            if {![finite $value]} {
+                error "garbled sample in $path, line $number: $line"
+            }
         }
         lappend samples $line
     }

@@ -2,8 +2,9 @@ namespace eval pameas {}
 
 # AM-AM AND AM-PM TABLE
 # Rows of {input amplitude, output amplitude, phase in degrees}, rising in input,
-# thinned to about one row per stepDb of drive.
-proc pameas::envelope_table {inputAmplitude outputAmplitude phase first last {stepDb 0.05}} {
+# thinned to about one row per stepDb of drive. A per-cycle list in extra is
+# carried as a fourth column.
+proc pameas::envelope_table {inputAmplitude outputAmplitude phase first last {stepDb 0.05} {extra {}}} {
     set rows {}
     set lastDb -1e9
     for {set index $first} {$index <= $last} {incr index} {
@@ -15,7 +16,11 @@ proc pameas::envelope_table {inputAmplitude outputAmplitude phase first last {st
         if {$db < $lastDb + $stepDb} {
             continue
         }
-        lappend rows [list $a [lindex $outputAmplitude $index] [lindex $phase $index]]
+        set row [list $a [lindex $outputAmplitude $index] [lindex $phase $index]]
+        if {[llength $extra] > 0} {
+            lappend row [lindex $extra $index]
+        }
+        lappend rows $row
         set lastDb $db
     }
     if {[llength $rows] < 2} {
