@@ -76,7 +76,7 @@ spacing: layout
 	cat build/spacing/model.txt
 
 # MODEL FIGURES
-# The datasheet's ACLR table and its two model curves: ACLR against output power
+# The datasheet's ACLR and two-tone tables and its two model curves: ACLR against output power
 # from the model bench's folders of a whole run (MODEL_RUN, named by
 # MODEL_NAME), and IMD3 against tone spacing from a make spacing run (named by
 # SPACING_NAME).
@@ -87,8 +87,10 @@ SPACING_NAME = make spacing at $(shell git describe --always --dirty)
 
 model-plots:
 	mkdir -p build/plots doc/plots
-	tclsh doc/model_figures.tcl table $(MODEL_RUN) "$(MODEL_NAME)" > build/aclr.rst
+	tclsh doc/model_figures.tcl aclr $(MODEL_RUN) "$(MODEL_NAME)" > build/aclr.rst
+	tclsh doc/model_figures.tcl tones $(MODEL_RUN) "$(MODEL_NAME)" > build/twotone.rst
 	mv build/aclr.rst doc/aclr.rst
+	mv build/twotone.rst doc/twotone.rst
 	tclsh doc/model_figures.tcl spacing $(SPACING_RUN) build/plots/spacing.dat
 	gnuplot -e "models='$(MODEL_RUN)'; spacing='build/plots/spacing.dat'; output='doc/plots'; \
 	    source='$(MODEL_NAME), model on the extracted core'; \

@@ -257,8 +257,11 @@ proc boost_model {ramp} {
     }
 
     # NO-BOOST LEVEL AGAINST THE RAMP
-    # Where the settled boost is under a tenth of its value at P1dB, the level
-    # without boost must give the ramp's gain and phase.
+    # Where the settled boost is under a tenth of its value at P1dB, or under
+    # 2 uA (0.7 mV on the gate) where the boost is small at P1dB (5 uA at
+    # ff_cold), the level without boost must give the ramp's gain and phase.
+    # At ff_cold the lowest held drive lies below the ramp's start, where the
+    # ramp has no reading.
     set amplitudes [lmap row [dict get $ramp rows] {lindex $row 0}]
     set gains [lmap row [dict get $ramp rows] {expr {20.0 * log10([lindex $row 1] / [lindex $row 0])}}]
     set phases [lmap row [dict get $ramp rows] {lindex $row 2}]
@@ -267,13 +270,13 @@ proc boost_model {ramp} {
     set checkDeg {}
     foreach reading [dict get [lindex $grid 0] readings] {
         set a [dict get $reading amplitude]
-        if {[pameas::interpolate $a $amplitudes $settled] < 0.1 * [dict get $ramp boost_p1db_ua]} {
+        if {$a >= [lindex $amplitudes 0] && [pameas::interpolate $a $amplitudes $settled] < max(2.0, 0.1 * [dict get $ramp boost_p1db_ua])} {
             lappend checkDb [expr {abs([dict get $reading gain_db] - [pameas::interpolate $a $amplitudes $gains])}]
             lappend checkDeg [expr {abs([pameas::wrap_degrees [expr {[dict get $reading phase_deg] - [pameas::interpolate $a $amplitudes $phases]}]])}]
         }
     }
     if {[llength $checkDb] == 0} {
-        fail "no held drive of the grid lies where the settled boost is under a tenth of its value at P1dB"
+        fail "no held drive of the grid lies where the settled boost is small against its value at P1dB"
     }
 
     # The state's time constant is the path's from the detector's drain, which
@@ -388,9 +391,12 @@ proc transistor_tones {name amplitude spacing} {
         }
     }
 
-    set whole [pameas::two_tone_fit $times $output $lowerTone $upperTone $fitFrom $fitTo]
-    set early [pameas::two_tone_fit $times $output $lowerTone $upperTone $fitFrom $halfway]
-    set late [pameas::two_tone_fit $times $output $lowerTone $upperTone $halfway $fitTo]
+    # Products to the ninth order in the first eight harmonic zones, which the
+    # 50 ps grid holds. With four zones a deeper class-AB point leaves almost 4 %
+    # of the waveform in the fifth and sixth.
+    set whole [pameas::two_tone_fit $times $output $lowerTone $upperTone $fitFrom $fitTo 9 8]
+    set early [pameas::two_tone_fit $times $output $lowerTone $upperTone $fitFrom $halfway 9 8]
+    set late [pameas::two_tone_fit $times $output $lowerTone $upperTone $halfway $fitTo 9 8]
     foreach fit [list $whole $early $late] {
         if {[dict get $fit misfit] > $misfitLimit} {
             error "the fit leaves [format %.1f [expr {100.0 * [dict get $fit misfit]}]] % of the waveform unexplained"

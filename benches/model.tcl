@@ -20,8 +20,9 @@ set slopeStepDb 0.1
 # W-CDMA UPLINK
 # 4096 chips at 8 samples a chip hold the second adjacent channel and repeat
 # ACLR1 within 0.2 dB from seed to seed. The mean input power steps on a fixed
-# 0.25 dB grid from 10 dB under input P1dB, eight points to a model run, until
-# ACLR1 passes the looser limit or the peaks would leave the table.
+# 0.25 dB grid from 10 dB under input P1dB, or lower where ACLR1 is not clear
+# of the tighter limit there, eight points to a model run, until ACLR1 passes
+# the looser limit or the peaks would leave the table.
 set uplinkSeed 1
 set uplinkChips 4096
 set uplinkOversample 8
@@ -73,7 +74,7 @@ foreach level [dict get $model grid] name {none p1db above} {
 puts [format "grid_miss_ua = %.4f" [dict get $model miss_ua]]
 puts [format "grid_check_db = %.4f" [dict get $model check_db]]
 puts [format "grid_check_deg = %.4f" [dict get $model check_deg]]
-puts "# grid_check compares the level without boost with the ramp at the [dict get $model check_count] held drives where the settled boost is under a tenth of its value at P1dB"
+puts "# grid_check compares the level without boost with the ramp at the [dict get $model check_count] held drives where the settled boost is under 2 uA or a tenth of its value at P1dB"
 puts [format "boost_tau_ns = %.4f" [dict get $table tau_ns]]
 puts [format "boost_gain = %.4f" [dict get $table gain]]
 
@@ -148,12 +149,54 @@ set startDbm [expr {$aclrStepDb * ceil(($p1dbIn + $aclrStartDb) / $aclrStepDb)}]
 puts [format "uplink_peak_db = %.4f" [expr {20.0 * log10($peak)}]]
 puts [format "aclr_last_input_dbm = %.4f" $limitDbm]
 
+# Runs the model over the uplink at each mean input power in dbms and returns
+# {input dBm, output dBm through the channel filter, ACLR1, ACLR2} for each.
+proc aclr_points {dbms} {
+    global runDir ohms uplink samples
+    set scales [file join $runDir uplink.scales]
+    set channel [open $scales w]
+    foreach dbm $dbms {
+        puts $channel [format %.12e [expr {sqrt(8.0 * $ohms * 1e-3 * pow(10.0, $dbm / 10.0))}]]
+    }
+    close $channel
+    set response [run_model uplink $samples [expr {1.0 / [dict get $uplink rate_hz]}] [list +lead=64 +scales=$scales]]
+    set size [llength $samples]
+    set pass 0
+    set points {}
+    foreach dbm $dbms {
+        set part [lrange $response [expr {$pass * $size}] [expr {($pass + 1) * $size - 1}]]
+        if {[catch {pameas::aclr [lmap s $part {lindex $s 0}] [lmap s $part {lindex $s 1}] [dict get $uplink rate_hz]} reading]} {
+            fail "ACLR at [format %.2f $dbm] dBm in: $reading"
+        }
+        lappend points [list $dbm [expr {10.0 * log10([dict get $reading channel_power] / (2.0 * $ohms) / 1e-3)}] \
+                            [dict get $reading aclr1_dbc] [dict get $reading aclr2_dbc]]
+        incr pass
+    }
+    return $points
+}
+
+# START CLEAR OF THE LIMITS
+# The sweep starts where ACLR1 lies well under the tighter limit, 5 dB lower at
+# a time where it does not.
+set tightest [tcl::mathfunc::min {*}[dict values $aclrLimits]]
+set loosest [tcl::mathfunc::max {*}[dict values $aclrLimits]]
+for {set try 0} {$try < 4} {incr try} {
+    set first [lindex [aclr_points [list $startDbm]] 0 2]
+    if {$first <= $tightest - $aclrClearDb} {
+        break
+    }
+    set startDbm [expr {$startDbm - 5.0}]
+}
+if {$first > $tightest - $aclrClearDb} {
+    fail [format "ACLR1 reads %.2f dBc 20 dB under the sweep's usual start, not %.1f dB clear of %d dBc" \
+              $first $aclrClearDb $tightest]
+}
+
 set powers {}
 set inputs {}
 set aclr1 {}
 set aclr2 {}
 set point 0
-set loosest [tcl::mathfunc::max {*}[dict values $aclrLimits]]
 while 1 {
     set batch {}
     while {[llength $batch] < $aclrBatch} {
@@ -167,25 +210,12 @@ while 1 {
     if {[llength $batch] == 0} {
         break
     }
-    set scales [file join $runDir uplink.scales]
-    set channel [open $scales w]
-    foreach dbm $batch {
-        puts $channel [format %.12e [expr {sqrt(8.0 * $ohms * 1e-3 * pow(10.0, $dbm / 10.0))}]]
-    }
-    close $channel
-    set response [run_model uplink $samples [expr {1.0 / [dict get $uplink rate_hz]}] [list +lead=64 +scales=$scales]]
-    set size [llength $samples]
-    set pass 0
-    foreach dbm $batch {
-        set part [lrange $response [expr {$pass * $size}] [expr {($pass + 1) * $size - 1}]]
-        if {[catch {pameas::aclr [lmap s $part {lindex $s 0}] [lmap s $part {lindex $s 1}] [dict get $uplink rate_hz]} reading]} {
-            fail "ACLR at [format %.2f $dbm] dBm in: $reading"
-        }
+    foreach reading [aclr_points $batch] {
+        lassign $reading dbm power first second
         lappend inputs $dbm
-        lappend powers [expr {10.0 * log10([dict get $reading channel_power] / (2.0 * $ohms) / 1e-3)}]
-        lappend aclr1 [dict get $reading aclr1_dbc]
-        lappend aclr2 [dict get $reading aclr2_dbc]
-        incr pass
+        lappend powers $power
+        lappend aclr1 $first
+        lappend aclr2 $second
     }
     if {[tcl::mathfunc::max {*}$aclr1] > $loosest} {
         break
@@ -194,15 +224,18 @@ while 1 {
 if {[llength $aclr1] == 0} {
     fail "the uplink's peaks leave the table below the sweep's first point"
 }
-set tightest [tcl::mathfunc::min {*}[dict values $aclrLimits]]
-if {[lindex $aclr1 0] > $tightest - $aclrClearDb} {
-    fail [format "ACLR1 reads %.2f dBc at the sweep's first point, not %.1f dB clear of %d dBc" \
-              [lindex $aclr1 0] $aclrClearDb $tightest]
-}
 puts [format "aclr_first_dbc = %.4f" [lindex $aclr1 0]]
+# Where ACLR1 stays under a limit until the uplink's peaks reach the table's
+# end, the sweep's last point is printed as a bound, with reached 0.
 foreach {name limit} $aclrLimits {
-    if {[catch {pameas::aclr_reach $powers $aclr1 $limit} index]} {
+    if {[tcl::mathfunc::max {*}$aclr1] <= $limit} {
+        set index [expr {[llength $powers] - 1}]
+        puts "aclr${name}_reached = 0"
+        puts "# ACLR1 stays under $limit dBc up to the table's end, so aclr${name} figures are those of the sweep's last point"
+    } elseif {[catch {pameas::aclr_reach $powers $aclr1 $limit} index]} {
         fail "ACLR1 against $limit dBc: $index"
+    } else {
+        puts "aclr${name}_reached = 1"
     }
     puts [format "aclr%s_pout_dbm = %.4f" $name [lindex $powers $index]]
     puts [format "aclr%s_pin_dbm = %.4f" $name [lindex $inputs $index]]

@@ -392,24 +392,100 @@ as kit parts.
 Complex-envelope model
 ----------------------
 
-``model/pa_envelope.sv`` is a real-number SystemVerilog model with ports
-``in_i``, ``in_q`` (the source's open-circuit envelope behind 50 ohm, volts),
-``out_i``, ``out_q`` (the load envelope, volts) and ``beyond`` (the drive lies
-above the table). It reads its table at start-up from ``+table=FILE``: a line
-``rows N`` and N rows of input amplitude, output amplitude and phase in degrees,
-in rising input amplitude. A short or malformed table stops the simulation.
-``model/pa_envelope_run.sv`` drives it from a file of samples, as the model
-bench does, and ``model/pa_envelope_tb.sv`` is its self-checking testbench.
-Icarus 13 builds both with ``iverilog -g2012``.
+``model/pa_envelope.sv`` is a real-number SystemVerilog model of the PA's
+complex envelope with the envelope bias's memory. It carries the boost into
+the main gate's bias node as a first-order state,
 
-The model bench writes one table a corner and band, ``model.table`` in its run folder,
-from its own ramp on the extracted core, one row per 0.05 dB of drive from
--21 dBm to where that ramp ended.
-It is a quasi-static model: it has no memory, no frequency response and no
-harmonics, and it holds only over the span of the ramp. Against a
-constant-drive transient 3 dB below input P1dB it agrees within 0.008 dB and
-0.005 deg at every corner in both bands (results above). Each band has its own
-tables, made from a ramp at that band's centre.
+``tau db/dt = G e(a) - b``,
+
+where a is the source amplitude, e(a) the detector's settled current at that
+amplitude and G the boost mirror's gain, and it reads AM-AM and AM-PM tables
+bilinearly at a and at b. The tables hold three boost levels: none, and 1 and
+1.5 times the settled boost at input P1dB.
+
+.. list-table:: Model ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``sample``
+     - input
+     - each rising edge takes one sample
+   * - ``step``
+     - input, real
+     - time since the previous sample (s)
+   * - ``in_i``, ``in_q``
+     - input, real
+     - the source's open-circuit envelope behind 50 ohm (V)
+   * - ``out_i``, ``out_q``
+     - output, real
+     - the load envelope (V)
+   * - ``boost``
+     - output, real
+     - the state b (uA)
+   * - ``beyond``
+     - output
+     - the drive lies above the table
+
+The table is read at start-up from ``+table=FILE``: header lines ``rows N``,
+``levels L``, ``boost b1 .. bL`` (uA), ``tau_ns`` and ``gain``, then N rows of
+input amplitude, detector current and an output amplitude and phase for each
+level, in rising input amplitude. A short or malformed table stops the
+simulation. The first sample starts the state settled, and the update is exact
+for an input that moves linearly between samples, so a constant drive shows no
+memory and any sample spacing is stable. ``model/pa_envelope_run.sv`` drives it
+from a file of samples, as the model bench does, and ``model/pa_envelope_tb.sv``
+is its self-checking testbench. Icarus 13 builds both with ``iverilog -g2012``.
+
+The model bench makes one table a corner and band from the extracted core: its
+own ramp, three runs with the boost forced to each level at six held drives
+over the top 20 dB of the ramp, and the bias bench's envelope steps, which give
+tau (the path from the detector's drain, 9.5 ns at ff_hot to 13.0 ns at
+ss_hot) and G (13.5). Against a constant-drive transient 3 dB below input P1dB
+it agrees within 0.015 dB and 0.021 deg at every corner in both bands.
+
+Two tones on the transistors, each 6 dB below output P1dB, against the model
+at the same tone power, in CIRUN:
+
+.. include:: twotone.rst
+
+The model holds the transistors within 0.5 dB at 4 MHz and 0.7 dB at 10 MHz at
+every corner in both bands (rows twotone, twotone_10mhz, twotone_10mhz_hot and
+twotone_10mhz_band8 hold 1 dB at tt and ff_hot). With one time constant for a
+path of two poles of like size it reads 0.1 to 0.5 dB pessimistic at 4 MHz and
+up to 0.7 dB optimistic at 10 MHz.
+
+.. image:: plots/imd3_spacing.png
+
+IMD3 against tone spacing comes from SPACINGRUN. The transistors' IMD3 worsens
+with the spacing, most on the lower product, because the boost lags the
+envelope: the boost held fixed, 4 and 10 MHz differ by 0.2 dB at tt in band 8,
+against 1.5 dB with it.
+
+W-CDMA ACLR
+-----------
+
+An uplink of the 12.2 kbps reference measurement channel (DPDCH at spreading
+factor 64 and DPCCH at 256, beta_c 8/15 and beta_d 15/15, HPSK scrambling with
+a seeded long code, root-raised cosine with roll-off 0.22 at 3.84 Mcps) drives
+the model. The record is 4096 chips at 8 samples a chip, periodic and shaped in
+the frequency domain, with a peak-to-average ratio of 3.4 dB. ACLR is the power
+through the same filter at +-5 MHz (ACLR1) and +-10 MHz (ACLR2) against the
+channel's, on the worse side. The mean input power steps on a fixed 0.25 dB
+grid, and each figure is the highest output power below which ACLR1 stays
+under its limit. Output power is the channel's power through the filter.
+
+.. include:: aclr.rst
+
+.. image:: plots/aclr.png
+
+At tt ACLR1 reaches -40 dBc at 14.47 dBm (2.5 dB under P1dB) and -33 dBc at
+15.77 dBm (1.2 dB under) in band 5, with ACLR2 at -63 and -57 dBc there. The
+least output power at -33 dBc is 14.12 dBm (ff_hot, band 5), where the boost
+carries P1dB and the PA compresses sooner. Each figure comes from the model,
+which reads 10 MHz two-tones up to 0.7 dB better than the transistors, so the
+powers here may be a few tenths of a dB high.
 
 Limits of use
 -------------
@@ -425,13 +501,12 @@ Limits of use
   AM-PM is largest at ff_hot, 1.76 deg in band 5 and 2.64 deg in band 8.
 - The small-signal gain peaks near 430 MHz, 8 dB above its in-band value (see
   the typical curves).
-- IMD3 at tt is within 0.74 dB of its -30 dBc row in band 5 and 0.71 dB in
-  band 8, on the model. The model is memoryless, and the envelope bias's path
-  (under 9 ns) gives the transistors memory that it lacks: at 4 MHz spacing at
-  tt they read 0.26 dB worse than the model (twotone row). The fourth design
-  review's own two-tones at ff_hot, before this tuning, read up to 1.3 dB worse
-  than the model at 4 MHz spacing and more at 10 MHz, so IMD3 and ACLR of a
-  modulated signal at ff and 85 C are not covered by the model yet.
+- IMD3 at tt is within 0.35 dB of its -30 dBc row in band 5 and 0.04 dB in
+  band 8, on the model with the boost's memory (the memoryless model read
+  0.74 and 0.71 dB). The transistors at 4 MHz read -30.48 and -30.21 dBc, so
+  band 8 holds its row with 0.2 dB to spare at tt, and IMD3 at ff_hot in
+  band 8 reads -29.6 dBc on the transistors, where the specification does not
+  hold it.
 - Each stacked device is designed for a peak Vds under 2.0 V at P1dB into
   50 ohm (1.60 V at most, ss_cold). Overdrive and load mismatch are beyond
   the specification and have no bench in the project yet. The fourth design

@@ -2388,3 +2388,146 @@ The one large term left is the gate side's 6.7 pF, mostly the interstage's DC
 block, which the tuning for both bands sets. With that block at 0.5 pF, as a
 measure only, the schematic path reads 4.74 / 5.71 ns. A faster path would
 come from the interstage, not from the bias cells.
+
+Model with the boost as a state
+-------------------------------
+
+The envelope boost reaches the main gate through a path of several ns, so a
+two-tone whose envelope moves in tens of ns meets a boost that lags its
+settled value, and the memoryless model read the transistors' IMD3 at 10 MHz
+spacing 1.4 to 2.4 dB optimistic. The model now carries the boost as a
+first-order state:
+
+- ``tau db/dt = G e(a) - b``, with e the settled detector current at the
+  source amplitude a and G the boost mirror's gain, so that ``G e(a)`` is the
+  settled boost current into the main gate's bias node. The update is exact for
+  an input that moves linearly between samples, so any sample spacing against
+  tau is stable, and the first sample starts the state settled, so a constant
+  drive shows no memory.
+- The table holds, for every row of the ramp, e and the output amplitude and
+  phase at three boost levels (none, and 1 and 1.5 times the settled boost at
+  input P1dB). The model reads it bilinearly at the amplitude and at the state,
+  and extends the outer pair of levels beyond them. At tt the settled boost is
+  22 uA at P1dB and 217 uA at the ramp's end, 4 dB past it, so the top rows use
+  that extension.
+- The model bench makes the table at each corner and band from its own runs:
+  the ramp, which now reads the boost current through a 0 V source between the
+  envelope bias and the main stage (``vboost`` in ``cells/pa.spice``); three
+  grid runs, each holding six drives from 20 dB under the ramp's end to its end
+  for 150 ns and then 50 ns each, with the boost forced to one level; and the
+  envelope steps of the bias bench, which give tau and G.
+- At each held drive the grid gives the change in gain and phase that each
+  level makes against the settled boost there, and the table's rows are the
+  ramp's rows with those changes, taken linearly in dB of drive between the
+  held drives. Read at the settled boost, the table gives the ramp back at
+  every held drive. The held drives settle within 0.002 dB over their last
+  24 ns (grid runs at tt with 100 ns holds, working tree before commit
+  9f2017b), so 50 ns holds leave them settled.
+
+The transistor two-tones moved into the model bench (see "Transistor
+two-tones in the model bench"), which now also reads W-CDMA ACLR on the model
+(see "ACLR on the model").
+
+Boost grid that loaded the driver drain
+---------------------------------------
+
+The plan's grid held the detector at its threshold with no RF, and the first
+cut did so with 1 nF from the detector's gate to VSS. The grid's level without
+boost then read 0.70 dB and 6.0 deg away from the ramp at tt at a drive where
+the settled boost is under a tenth of its value at P1dB (grid_check_db and
+grid_check_deg, ``signoff sim signoff/pa.toml model --corner tt``, working tree
+before commit 9f2017b, extracted core). The cause: with its gate held, the
+detector's 1.04 pF coupling capacitor hangs on the driver drain, and the
+interstage is detuned.
+
+Fix: the detector is left as it is, and the current forced into the main
+gate's bias node at each held drive is the level less the detector's own
+boost at that drive on the ramp. The boost at each hold is read at the 0 V
+source and the reading is moved to its level along the slope between the
+levels at that drive. The same check then read 0.014 dB and 0.022 deg at tt. A
+hold's boost misses its level by up to 37 uA at the ramp's end, where the
+ramp's own boost lags the held drive's, and that reading moves along a slope
+read over about 11 to 16 uA at tt.
+
+Time constant of the boost state
+--------------------------------
+
+The first model took tau from the bias bench's envelope_tau, a 5 uA step drawn
+from the detector's mirror node (7.3 ns at tt). It agreed with the transistors
+at 4 MHz (0.08 dB at tt, 0.10 dB at ff_hot in band 5) but read 0.88 dB
+optimistic at 10 MHz at tt in band 5 and 1.02 dB in band 8, over the 1 dB row
+(``signoff sim signoff/pa.toml model --corner tt,ff_hot``, working tree before
+commit 9f2017b, extracted core). Three attempts:
+
+1. The grid's lowest held drive moved from 12 to 20 dB under the ramp's end,
+   since a lagging boost still acts when the envelope has fallen: 0.87 dB at
+   tt in band 5 and 1.01 dB in band 8. Not the cause.
+2. The same two-tones on the transistors with the boost held fixed (a
+   current-controlled source taking the envelope bias's output away and 8 uA
+   forced in its place, scratch decks at tt in band 8): -27.93 dBc at 4 MHz
+   and -27.74 dBc at 10 MHz. So 1.3 of the transistors' 1.5 dB between 4 and
+   10 MHz is the boost's dynamics, and the model held only 0.6 dB of it. At
+   ff_hot the model's state follows the main gate's mean in the transistor run
+   within about 1 mV over a 10 MHz beat, but the boost current itself lags the
+   detector's settled current by several ns on both edges, before the gate's
+   RC: the detector's 84 um drain behind its cascode, which the mirror-node
+   step leaves out.
+3. The bias bench gained a second step, drawn from the detector's drain
+   (detector_drain, now labelled in the layout), whose path holds the detector
+   and its cascode too: 12.0 ns at tt, 9.5 ns at ff_hot, 13.0 ns at ss_hot,
+   10.7 ns at ss_cold and 10.0 ns at ff_cold (``signoff sim signoff/pa.toml
+   bias``, extracted core). The model's state takes this time constant. The
+   model then reads within 0.39 dB at 10 MHz at tt and 0.31 dB at ff_hot in
+   band 5, and 0.38 and 0.37 dB in band 8, and within 0.42 dB at 4 MHz
+   (working tree before commit 9f2017b; the CI run's figures are below).
+
+The single pole is a compromise: with 12 ns the model is 0.14 to 0.17 dB
+pessimistic at 4 MHz at tt and 0.45 dB optimistic at 10 MHz, because the path
+holds two poles of similar size. A scratch sweep of tau alone on the tt table
+in band 8 read the 4 and 10 MHz products against the transistors at 0.21 and
+1.01 dB (7.3 ns), 0.02 and 0.50 dB (11 ns) and 0.15 and 0.27 dB (13 ns).
+
+The envelope_tau row still measures from the mirror node, as it always has. The
+whole path from the detector's drain reads 9.5 to 13.0 ns, over the plan's
+10 ns budget for the envelope path at tt and at the slow corners. The budget
+was meant to keep a slow ramp's tables good for a 4 MHz two-tone, which the
+state now does, so no circuit was changed for it.
+
+Speed of the model runner
+-------------------------
+
+Icarus takes about 32 us a sample for the model with its state (about 12 us of
+that is the runner's own loop and file work), measured on 262144 samples. A
+bisection in the table and three trigonometric calls a sample cost little of
+it; a coarse index on the amplitude replaced the bisection anyway. The same
+runner compiled with Verilator 5.046 ran, but its ``$sscanf`` returns -1
+instead of the count matched when a line has fewer fields than the format, so
+the table and stimulus parsers would have needed a second form, and it was not
+taken further. The uplink record is therefore 4096 chips (32768 samples at
+8 samples a chip) rather than 8192, and the ACLR sweep sends eight powers to
+each model run. The tone-drive search for the two-tone targets went from 40
+bisection steps to a bracketed secant search on the drive in dB, which meets
+1e-5 dB of tone power in a handful of model runs.
+
+Transistor two-tones in the model bench
+---------------------------------------
+
+The twotone bench ran its own ramp and three 1.2 us transistor two-tones at
+4 MHz about the model's drive, at tt only. Its ramp repeated the model bench's,
+so the transistor two-tones moved into the model bench, which runs them at
+every corner in both bands beside its boost grid:
+
+- one run a spacing (4 and 10 MHz), each fitting its last two beat periods
+  after 200 ns of settling (0.7 and 0.4 us);
+- the drive for the target tone comes from the ramp's table alone, so the runs
+  start with the grid. They land within 0.03 dB of the target (11.17 against
+  11.18 dBm at tt in band 8), and a run more than 0.1 dB from it is an error;
+- the model is then read at the transistors' own tone power, and the
+  difference is taken there. The transistors' figure at the target is read
+  with the model's slope over the few hundredths of a dB between;
+- the halves of each fit, one beat period each, agree within 0.0003 dB on the
+  tones and 0.006 dB on IMD3 at tt and ff_hot.
+
+The 4 MHz run took 40 s of one core and the 10 MHz run 25 s at tt. The old
+three-run form at tt gave the twotone row 0.26 dB in CI 3bcd4af; the new form
+at tt reads the transistors at -30.48 dBc, as the old one did in CI 3bcd4af.

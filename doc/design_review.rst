@@ -355,11 +355,11 @@ drawn. Each figure below names its run.
    * - H2. The envelope boost has memory that the memoryless model lacks
        (IMD3 at ff_hot 1.3 dB worse at 4 MHz spacing than the model).
      - serious
-     - Open. The model is to carry the boost as a first-order state, with
-       tables from runs with a fixed boost current at three levels.
-     - Open: the twotone bench at tt and ff_hot at 10 MHz, transistors
-       against the model. Today the twotone row holds at tt at 4 MHz
-       (0.10 dB).
+     - The model carries the boost as a first-order state and reads tables at
+       three forced boost levels bilinearly (design notes, "Model with the
+       boost as a state"; fifth review, J1 and J6).
+     - Rows twotone, twotone_10mhz, twotone_10mhz_hot and
+       twotone_10mhz_band8, transistors against the model (J1).
    * - H3. Band 8 is not met by the band-5 tuning (P1dB 13.2 dBm at ff_hot,
        S11 -7.8 dB at tt).
      - serious
@@ -415,9 +415,11 @@ drawn. Each figure below names its run.
    * - H9. Two ramps, with and without the boost, cannot fit a model's
        boost state.
      - serious
-     - Open with H2: tables at three forced boost currents, read
-       bilinearly.
-     - Open with H2.
+     - The grid forces three boost levels at six held drives over the top
+       20 dB of the ramp, so the tables hold the boost's effect well below
+       the settled boost's reach (design notes, "Model with the boost as a
+       state").
+     - With H2.
    * - H10. The detector's drive changes between the bands (V(gm)/V(dd) 0.89
        and 1.54 dB at tt).
      - serious
@@ -432,3 +434,83 @@ drawn. Each figure below names its run.
      - minor
      - No band pin is built, so there is no BAND fault.
      - Not applicable.
+
+Fifth review
+------------
+
+The fifth review (J1 to J8) found every locked row met at all five corners in
+both bands with the five cells drawn, and what was left lying outside the
+50-ohm single-tone rows. CIRUN is the whole run quoted here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1. Two tones 10 MHz apart read -29.3 dBc on the transistors at tt,
+       and the lower product moves 2.4 dB between 4 and 10 MHz at ff_hot;
+       the memoryless model sees none of it.
+     - serious
+     - The model carries the boost as a state (H2, H9), with its time
+       constant from the detector's drain (design notes, "Model with the
+       boost as a state" and "Time constant of the boost state"). The
+       envelope path was not made faster: no lever gains 20 % without
+       touching all three bias cells (design notes, "Speed of the envelope
+       path").
+     - The model bench's transistor two-tones at 4 and 10 MHz at every corner
+       in both bands. Rows twotone (4 MHz, tt), twotone_10mhz (tt),
+       twotone_10mhz_hot (ff_hot) and twotone_10mhz_band8 (tt, ff_hot).
+       The transistors read 10MHZTT dBc at 10 MHz at tt in band 5, short of
+       the project's -30 dBc aim (design notes, "Time constant of the boost
+       state", three attempts on the model; the circuit's path is left as
+       it is).
+   * - J2. Into 3:1 VSWR XM4 reaches 2.74 V at ff_cold.
+     - serious
+     - Open: the over-voltage guard and its stress bench (plan, "Over-voltage
+       guard").
+     - Open: the stress bench's rows.
+   * - J3. ampm_halved has no margin (2.04 against 2).
+     - minor
+     - None needed. The boost's model changed no circuit.
+     - Stretch row ampm_halved, AMPMRATIO in CIRUN.
+   * - J4. A drain-peak guard would trip into 50 ohm.
+     - serious
+     - Open with J2: the guard is to sense XM4's own Vds and gate-drain
+       voltage.
+     - Open with J2.
+   * - J5. A guard closes a loop that no row checks.
+     - serious
+     - Open with J2.
+     - Open with J2.
+   * - J6. Opening the boost mirror is not zero boost.
+     - serious
+     - The grid does not open the mirror. Holding the detector's gate loaded
+       the driver drain instead (0.70 dB, 6.0 deg), so the grid forces at
+       each held drive the level less the detector's own boost there and
+       reads the boost at a 0 V source (design notes, "Boost grid that
+       loaded the driver drain").
+     - The model bench's grid_check_db and grid_check_deg: the level without
+       boost against the ramp where the settled boost is small, at most
+       GRIDCHECK in CIRUN.
+   * - J7. ACLR's power points are ill-defined.
+     - serious
+     - A fixed 0.25 dB grid of mean input power, the figure the highest power
+       below which ACLR1 stays under its limit (``pameas::aclr_reach``), an
+       exact exponential update of the state, and an uplink shaped in the
+       frequency domain on a periodic record, so that no filter is truncated.
+     - tests/aclr.test: a channel with no distortion at the -200 dBc floor,
+       a known cubic to 1e-14 dB, one-sided distortion on each side, a
+       record too short and a rate too low refused, the reach on a grid that
+       dips back under its limit. tests/model.test: the state's time
+       constant, no memory at constant drive, a step five times tau.
+   * - J8. The additions do not fit the CI budget if every case runs
+       everywhere.
+     - serious
+     - One bench, the model bench, builds each corner's and band's ramp and
+       grid and reads the model, IMD3, the transistor two-tones and ACLR from
+       them. The twotone bench and its second ramp are gone. The 1 MHz
+       two-tones run from ``make spacing``.
+     - CICOST.

@@ -13,7 +13,7 @@ RFIN --[match_in]--+--[driver 2-stack]--[match_inter]--[main 4-stack]--[match_ou
                                           ^ IREF      ^ PD
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/`. The main stage, driver, linearizer, bias and envelope bias (`pa_envbias`) are drawn in Magic from the kit's device generators (`layout/`), with drawing helpers shared in `layout/draw.tcl`, and every bench simulates them from their extracted layouts. The matches and the linearizer inductor stay schematic. A real-number SystemVerilog complex-envelope model (`model/`) takes its AM-AM and AM-PM tables from a ramp on the transistors at each corner, and carries the two-tone IMD3. The datasheet is `doc/datasheet.rst`.
+Every block is a hand-written SPICE subcircuit in `cells/`. The main stage, driver, linearizer, bias and envelope bias (`pa_envbias`) are drawn in Magic from the kit's device generators (`layout/`), with drawing helpers shared in `layout/draw.tcl`, and every bench simulates them from their extracted layouts. The matches and the linearizer inductor stay schematic. A real-number SystemVerilog complex-envelope model (`model/`) carries the envelope boost as a first-order state and reads AM-AM and AM-PM tables at the amplitude and the boost, made at each corner and band from a ramp and a boost grid on the transistors. It carries the two-tone IMD3 and the W-CDMA ACLR. The datasheet is `doc/datasheet.rst`.
 
 ## Drawn core
 
@@ -105,7 +105,7 @@ signoff run signoff/pa.toml     # every bench at every corner, held to the speci
 signoff run signoff/core.toml   # DRC, LVS and extraction of the drawn core, and the PA around it
 ```
 
-`bash .ci/run` does all four, as CI does, after installing the distribution packages it uses (tcl, make, iverilog), and then prints the open items. `make ramp` runs the compression ramp at the typical corner alone, and `make crossings` runs the benches at the corner crossings that CI leaves out, the carrier's benches in both bands. `make plots` makes the datasheet's pictures in `doc/plots/`: the drawn cells with KLayout (`$PYTHON_EXE` must have the klayout module), and the curves with gnuplot (Debian's gnuplot-nox) from a `signoff sim` of the ramp and sparam benches at every corner (ten ramps, both bands at every corner, side by side), or with `RUN=` from the ramp and sparam folders of a whole run, as the committed curves were made from CI 3bcd4af.
+`bash .ci/run` does all four, as CI does, after installing the distribution packages it uses (tcl, make, iverilog), and then prints the open items. `make ramp` runs the compression ramp at the typical corner alone, `make spacing` runs the model bench at tt and ff_hot in both bands with a 1 MHz two-tone beside its 4 and 10 MHz ones, and `make crossings` runs the benches at the corner crossings that CI leaves out, the carrier's benches in both bands. `make plots` makes the datasheet's pictures in `doc/plots/`: the drawn cells with KLayout (`$PYTHON_EXE` must have the klayout module), and the curves with gnuplot (Debian's gnuplot-nox) from a `signoff sim` of the ramp and sparam benches at every corner (ten ramps, both bands at every corner, side by side), or with `RUN=` from the ramp and sparam folders of a whole run. `make model-plots` writes the datasheet's ACLR table (`doc/aclr.rst`) and its ACLR and tone-spacing curves from the model bench's folders of a whole run (`MODEL_RUN=`) and of a `make spacing` run.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
 
@@ -115,10 +115,10 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 |---|---|
 | `cells/` | one subcircuit a block, and the top levels `pa` and `pa_nolin` |
 | `layout/` | one Magic Tcl script a drawn cell, the drawing helpers they share, the merged extraction and the picture script |
-| `benches/` | ngspice decks (sparam, bias, ramp, quiescent, function, pd) and their Tcl post scripts, the carrier that the post scripts read (`benches/carrier.tcl`, 836.5 MHz unless a row sets f0), the linearizer comparison, a Tcl command that runs two ramps side by side, the model bench, a Tcl command that runs a ramp, a constant drive and the model, and the twotone bench, which runs a ramp, the model and three transistor two-tones side by side (these three share the run procedures of `benches/envelope_runs.tcl`) |
-| `model/` | the complex-envelope model, the runner that the model and twotone benches drive, and its self-checking testbench |
-| `tcl/pameas/` | the measurement package: raw-file reader, per-cycle fundamental, P1dB, AM-PM, PAE, worst pick, gate mean shift, ripple ratio, ramp reach, wake-up time, extreme from a time on, two-tone IMD3 from AM-AM and AM-PM tables, settled gain and phase, phase wrap, tone extraction, the least-squares fit of two tones and their mixing products, and the model's table and sample files |
-| `tests/` | tcltest cases for the measurement and the model, the model's known, truncated and garbled tables in `tests/cases/model/`, a deck of known two tones, planted faults in `tests/faults/` |
+| `benches/` | ngspice decks (sparam, bias, ramp, quiescent, function, pd) and their Tcl post scripts, the carrier that the post scripts read (`benches/carrier.tcl`, 836.5 MHz unless a row sets f0), the linearizer comparison, a Tcl command that runs two ramps side by side, and the model bench, a Tcl command that runs a ramp, then the boost grid, the envelope steps, a constant drive and transistor two-tones at 4 and 10 MHz side by side, builds the model's table from them and reads the model against the transistors and its W-CDMA ACLR (both share the run procedures of `benches/envelope_runs.tcl`) |
+| `model/` | the complex-envelope model with the envelope boost as a state, the runner that the model bench drives, and its self-checking testbench |
+| `tcl/pameas/` | the measurement package: raw-file reader, per-cycle fundamental, P1dB, AM-PM, PAE, worst pick, gate mean shift, ripple ratio, ramp reach, wake-up time, extreme from a time on, two-tone IMD3 from AM-AM and AM-PM tables, settled gain and phase, phase wrap, tone extraction, the least-squares fit of two tones and their mixing products, the model's table and sample files, the boost grid's table, the FFT, the root-raised-cosine channel filter, ACLR and its reach on a power grid, and a 3GPP W-CDMA uplink generator (12.2 kbps reference channel, HPSK) |
+| `tests/` | tcltest cases for the measurement, the model, its boost state, the W-CDMA generator and ACLR, the model's known, state, truncated and garbled tables in `tests/cases/model/`, a deck of known two tones, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (pa, of kind models, and core, of kind analog), the locked limits and the pending list |
 | `corners/` | the configuration of the corner crossings that `make crossings` runs |
 | `doc/` | the datasheet, the design review, the design notes, and `plots/`, the datasheet's pictures made by `make plots` |
