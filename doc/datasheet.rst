@@ -19,7 +19,7 @@ Results
 -------
 
 The results table below comes from one whole CI run, ``bash .ci/run`` in a
-clean clone of commit 3bcd4af with an empty HOME, at all five corners. Rows
+clean clone of commit 1efda8e with an empty HOME, at all five corners. Rows
 whose name ends in _band8 hold at 897.5 MHz, the others at 836.5 MHz. The
 source column says what was simulated:
 
@@ -72,26 +72,27 @@ source column says what was simulated:
 .. include:: results.rst
 
 In that run every row is met, and both configurations end in SIGNOFF PASS. The
-stretch row s11 is met at -17.95 dB, and the stretch row ampm_halved at 2.04:
+stretch row s11 is met at -17.95 dB, and the stretch row ampm_halved at 2.03:
 the PA without the linearizer reads 0.52 deg of AM-PM at tt against 0.25 deg
 with it. The rows marked with samples give the worst of their fixed-seed
 mismatch samples at tt. The specification holds PAE, quiescent power and IMD3
 at tt only. gain_ceiling, gain_ceiling_band8, gain_flatness,
 gain_flatness_band8, s11_centres, drive_ratio, pd_current, twotone,
-envelope_tau, replica_ripple, gate_shift, bias_tau, pd_vds, wake_vds and
+twotone_10mhz, twotone_10mhz_hot, twotone_10mhz_band8, envelope_tau, replica_ripple, gate_shift, bias_tau, pd_vds, wake_vds and
 wake_vgd are the project's own rows.
 
 P1dB, AM-PM and PAE come from one transient whose input rises 0.4 dB every
 100 ns from -21 dBm available until 4 dB past that corner's own input P1dB,
 on Gear steps of at most 10 ps. AM-PM is the peak-to-peak output phase from
 -20 dBm input up to input P1dB. IMD3 is taken on the model with two tones 4 MHz
-apart, each 6 dB below the output P1dB. The model is memoryless, so the twotone
-bench holds it at tt against a two-tone on the transistors, where the envelope
-bias's memory shows: -30.48 dBc on the transistors against -30.74 dBc on the
-model.
+apart, each 6 dB below the output P1dB. The model carries the envelope bias's
+memory as a state, and the model bench holds it against two-tones on the
+transistors at 4 and 10 MHz (rows twotone, twotone_10mhz, twotone_10mhz_hot
+and twotone_10mhz_band8; see "Complex-envelope model").
 
-The benches print more than the rows hold. From the same run, with each cell
-giving band 5 / band 8:
+The benches print more than the rows hold. From CI 3bcd4af, whose ramp figures
+differ from CI 1efda8e's only in their last digit, with each cell giving
+band 5 / band 8:
 
 .. list-table:: Further figures
    :header-rows: 1
@@ -443,18 +444,24 @@ own ramp, three runs with the boost forced to each level at six held drives
 over the top 20 dB of the ramp, and the bias bench's envelope steps, which give
 tau (the path from the detector's drain, 9.5 ns at ff_hot to 13.0 ns at
 ss_hot) and G (13.5). Against a constant-drive transient 3 dB below input P1dB
-it agrees within 0.015 dB and 0.021 deg at every corner in both bands.
+it agrees within 0.015 dB and 0.021 deg at every corner in both bands (rows
+model_gain and model_phase).
 
 Two tones on the transistors, each 6 dB below output P1dB, against the model
-at the same tone power, in CIRUN:
+at the same tone power, in CI 1efda8e (the products are in dBc, the
+difference the model against the transistors at their own tone power):
 
 .. include:: twotone.rst
 
 The model holds the transistors within 0.5 dB at 4 MHz and 0.7 dB at 10 MHz at
-every corner in both bands (rows twotone, twotone_10mhz, twotone_10mhz_hot and
-twotone_10mhz_band8 hold 1 dB at tt and ff_hot). With one time constant for a
-path of two poles of like size it reads 0.1 to 0.5 dB pessimistic at 4 MHz and
-up to 0.7 dB optimistic at 10 MHz.
+every corner in both bands but ff_cold (rows twotone, twotone_10mhz,
+twotone_10mhz_hot and twotone_10mhz_band8 hold 1 dB at tt and ff_hot, at most
+0.39 dB). With one time constant for a path of two poles of like size it reads
+up to 0.5 dB pessimistic at 4 MHz and up to 0.7 dB optimistic at 10 MHz. At
+ff_cold it reads 1.5 to 1.8 dB optimistic at both spacings: there input P1dB
+lies only 5 dB above the ramp's -21 dBm start, and below the table's first row
+the model is linear, while the PA's soft compression still acts. IMD3 and ACLR
+at ff_cold on the model are therefore optimistic.
 
 .. image:: plots/imd3_spacing.png
 
@@ -483,15 +490,17 @@ under its limit. Output power is the channel's power through the filter.
 At tt ACLR1 reaches -40 dBc at 14.47 dBm (2.5 dB under P1dB) and -33 dBc at
 15.77 dBm (1.2 dB under) in band 5, with ACLR2 at -63 and -57 dBc there. The
 least output power at -33 dBc is 14.12 dBm (ff_hot, band 5), where the boost
-carries P1dB and the PA compresses sooner. Each figure comes from the model,
-which reads 10 MHz two-tones up to 0.7 dB better than the transistors, so the
-powers here may be a few tenths of a dB high.
+carries P1dB and the PA compresses sooner. At ff_cold ACLR1 stays under
+-33 dBc until the uplink's peaks reach the table's end, so only a bound is
+given. Each figure comes from the model, which reads 10 MHz two-tones up to
+0.7 dB better than the transistors (1.8 dB at ff_cold), so the powers here may
+be a few tenths of a dB high. The table and curve come from CI 1efda8e.
 
 Limits of use
 -------------
 
 - The PA serves band 5 and band 8 on one tuning. Output P1dB is at least
-  14.75 dBm at every corner in both bands in the CI run of commit 3bcd4af,
+  14.75 dBm at every corner in both bands in the CI run of commit 1efda8e,
   with every drawn cell extracted, lowest at ff_hot, where the envelope bias
   carries it.
 - The corner crossings that ``make crossings`` runs are in the design notes

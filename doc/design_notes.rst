@@ -2531,3 +2531,51 @@ every corner in both bands beside its boost grid:
 The 4 MHz run took 40 s of one core and the 10 MHz run 25 s at tt. The old
 three-run form at tt gave the twotone row 0.26 dB in CI 3bcd4af; the new form
 at tt reads the transistors at -30.48 dBc, as the old one did in CI 3bcd4af.
+
+ACLR on the model
+-----------------
+
+The model bench reads ACLR on the model at every corner in both bands. The
+uplink is ``pameas::wcdma_uplink`` with seed 1, 4096 chips at 8 samples a chip:
+the 12.2 kbps reference channel's DPDCH and DPCCH on their OVSF codes with
+beta_c 8/15 and beta_d 15/15, HPSK scrambling, root-raised cosine at 0.22
+applied in the frequency domain, so the record is periodic and its filter has
+no truncation floor. The bits and the long code's number are seeded, and the
+channel's field structure, coding and power control are left out. The record's
+peak-to-average ratio is 3.38 dB. Across seeds 1 to 12 the worse ACLR1 through
+a fixed cubic spreads by 0.065 dB (standard deviation) at 4096 chips and
+0.042 dB at 8192, and seeds 1 and 2 repeat within 0.2 dB (tests/aclr.test).
+
+Each model run takes eight powers, each led in by the record's own last 64
+samples (2 us, many time constants), so the state is periodic over the record
+read. The sweep starts 10 dB under input P1dB, 5 dB lower at a time while
+ACLR1 there is within 5 dB of -40 dBc, and stops when ACLR1 passes -33 dBc or
+the uplink's peaks would leave the table. Below the table's first row (the
+ramp's -21 dBm start) the model is linear, so the first points can read the
+-200 dBc floor. At ff_cold ACLR1 stays under -33 dBc up to the table's end,
+4 dB past input P1dB less the peak factor, and that figure is printed as a
+bound (aclr33_reached = 0).
+
+The planted fault low_main_current first failed as an error rather than on
+its row: with the main stage deeper in class AB, ACLR1 read -44.4 dBc at the
+sweep's first point, not 5 dB clear of -40 dBc, and the bench stopped before
+the imd3 row's figure counted. The sweep now steps its start down instead. The
+same fault also left 3.7 % of the 4 MHz two-tone unexplained by the fit, over
+its 3 % limit: the fifth and sixth harmonic zones, which the fit now takes with
+the first eight (0.6 % left, IMD3 moved under 0.003 dB).
+
+Model at ff_cold
+----------------
+
+At ff_cold the model reads the two-tones 1.7 dB better than the transistors
+at 4 MHz and 1.8 dB at 10 MHz (-28.3 against -26.7 dBc at 4 MHz in band 5,
+``signoff sim signoff/pa.toml model --corner ff_cold`` before commit 1efda8e),
+though the boost there is small (5 uA at P1dB) and the two spacings differ by
+only 0.2 dB on the transistors. The error is the table's span, not the state:
+input P1dB at ff_cold is -15.9 dBm, only 5 dB above the ramp's -21 dBm start,
+and two tones each 6 dB below output P1dB spend much of each beat below it,
+where the model holds the first row's gain and the PA's soft compression (see
+"Soft compression at ff_cold") still acts. The memoryless model had the same
+span, so its ff_cold IMD3 (-28.5 dBc in CI 3bcd4af) was optimistic too. No
+row holds the model at ff_cold. A ramp that starts lower for the model bench
+would cover it, at about 2.5 us of small-signal ramp a run, and is not built.

@@ -440,7 +440,7 @@ Fifth review
 
 The fifth review (J1 to J8) found every locked row met at all five corners in
 both bands with the five cells drawn, and what was left lying outside the
-50-ohm single-tone rows. CIRUN is the whole run quoted here.
+50-ohm single-tone rows. CI 1efda8e is the whole run quoted here.
 
 .. list-table::
    :header-rows: 1
@@ -475,7 +475,7 @@ both bands with the five cells drawn, and what was left lying outside the
    * - J3. ampm_halved has no margin (2.04 against 2).
      - minor
      - None needed. The boost's model changed no circuit.
-     - Stretch row ampm_halved, AMPMRATIO in CIRUN.
+     - Stretch row ampm_halved, 2.03.
    * - J4. A drain-peak guard would trip into 50 ohm.
      - serious
      - Open with J2: the guard is to sense XM4's own Vds and gate-drain
@@ -494,7 +494,7 @@ both bands with the five cells drawn, and what was left lying outside the
        loaded the driver drain").
      - The model bench's grid_check_db and grid_check_deg: the level without
        boost against the ramp where the settled boost is small, at most
-       GRIDCHECK in CIRUN.
+       0.16 dB and 0.23 deg (ff_hot, band 8) in CI 1efda8e.
    * - J7. ACLR's power points are ill-defined.
      - serious
      - A fixed 0.25 dB grid of mean input power, the figure the highest power

@@ -25,15 +25,18 @@ unset arrow 1
 unset arrow 2
 
 # IMD3 AGAINST TONE SPACING
-set datafile separator whitespace
-set output output . "/imd3_spacing.png"
-set title "Two-tone IMD3, each tone 6 dB below output P1dB, transistors solid and model dashed"
-set xlabel "Tone spacing (MHz)"
-set ylabel "IMD3, worse product (dBc)"
-set logscale x
-set xtics (1, 2, 4, 10)
-set label 1 spacing_source . "\ngnuplot, doc/model.gp (make model-plots)" at screen 0.01, screen 0.035 font "sans,7"
-plot spacing using 1:2 title "tt 836.5" lc 1 pt 7, spacing using 1:3 notitle lc 1 dashtype 2 pt 6, \
-     spacing using 1:4 title "ff_hot 836.5" lc 2 pt 7, spacing using 1:5 notitle lc 2 dashtype 2 pt 6, \
-     spacing using 1:6 title "tt 897.5" lc 3 pt 7, spacing using 1:7 notitle lc 3 dashtype 2 pt 6, \
-     spacing using 1:8 title "ff_hot 897.5" lc 4 pt 7, spacing using 1:9 notitle lc 4 dashtype 2 pt 6
+# Drawn only when a make spacing run's data file is given.
+if (exists("spacing")) {
+    set datafile separator whitespace
+    set output output . "/imd3_spacing.png"
+    set title "Two-tone IMD3, each tone 6 dB below output P1dB, transistors solid and model dashed"
+    set xlabel "Tone spacing (MHz)"
+    set ylabel "IMD3, worse product (dBc)"
+    set logscale x
+    set xtics (1, 2, 4, 10)
+    set label 1 spacing_source . "\ngnuplot, doc/model.gp (make model-plots)" at screen 0.01, screen 0.035 font "sans,7"
+    plot spacing using 1:2 title "tt 836.5" lc 1 pt 7, spacing using 1:3 notitle lc 1 dashtype 2 pt 6, \
+         spacing using 1:4 title "ff_hot 836.5" lc 2 pt 7, spacing using 1:5 notitle lc 2 dashtype 2 pt 6, \
+         spacing using 1:6 title "tt 897.5" lc 3 pt 7, spacing using 1:7 notitle lc 3 dashtype 2 pt 6, \
+         spacing using 1:8 title "ff_hot 897.5" lc 4 pt 7, spacing using 1:9 notitle lc 4 dashtype 2 pt 6
+}

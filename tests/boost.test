@@ -61,3 +61,21 @@ test boost-table-levels-fall {levels that do not rise are refused} -body {
                   [dict create boost 5.0 readings [list [reading 0.1 5.0]]]]
     fails {pameas::boost_table {{0.1 1.0 0.0 0.0}} $grid 7.0 13.0} {*do not rise*}
 } -result ok
+
+# HELD DRIVES
+test boost-hold-readings {gain, phase and mean over the last cycles of each hold} -body {
+    set source [dict create amplitude [lrepeat 40 0.1] phase [lrepeat 40 10.0]]
+    set output [dict create amplitude [concat [lrepeat 20 0.5] [lrepeat 20 1.0]] \
+                    phase [concat [lrepeat 20 -5.0] [lrepeat 20 30.0]]]
+    set means [concat [lrepeat 20 2e-6] [lrepeat 20 4e-6]]
+    set readings [pameas::hold_readings $source $output $means {19 39} 10]
+    lassign $readings first second
+    list [near [dict get $first gain_db] 13.9794 1e-4] [near [dict get $first phase_deg] -15.0 1e-9] \
+        [near [dict get $second gain_db] 20.0 1e-9] [near [dict get $second phase_deg] 20.0 1e-9] \
+        [near [dict get $second mean] 4e-6 1e-15]
+} -result {ok ok ok ok ok}
+
+test boost-hold-outside {a hold past the last cycle is refused} -body {
+    set source [dict create amplitude [lrepeat 10 0.1] phase [lrepeat 10 0.0]]
+    fails {pameas::hold_readings $source $source [lrepeat 10 0.0] {12} 5} {*outside the 10 cycles*}
+} -result ok

@@ -52,24 +52,16 @@ proc pameas::across_levels {b levels values} {
 # the last count cycles of each hold, and the mean of a per-cycle list there.
 # ends are the cycle indices at which the holds end.
 proc pameas::hold_readings {source output means ends count} {
+    set total [llength [dict get $source amplitude]]
     set readings {}
     foreach end $ends {
         set first [expr {$end - $count + 1}]
-        if {$first < 0 || $end >= [llength [dict get $source amplitude]]} {
-            error "a hold ending at cycle $end lies outside the [llength [dict get $source amplitude]] cycles"
+        if {$first < 0 || $end >= $total} {
+            error "a hold ending at cycle $end lies outside the $total cycles"
         }
-        set inputs [lrange [dict get $source amplitude] $first $end]
-        set outputs [lrange [dict get $output amplitude] $first $end]
-        set shifts [phase_difference [lrange [dict get $output phase] $first $end] \
-                        [lrange [dict get $source phase] $first $end]]
-        set input [expr {[tcl::mathop::+ {*}$inputs] / double($count)}]
-        set level [expr {[tcl::mathop::+ {*}$outputs] / double($count)}]
-        if {$input <= 0 || $level <= 0} {
-            error "no signal in the hold ending at cycle $end"
-        }
-        lappend readings [dict create amplitude $input output $level \
-                              gain_db [expr {20.0 * log10($level / $input)}] \
-                              phase_deg [expr {[tcl::mathop::+ {*}$shifts] / double($count)}] \
+        set reading [settled $source $output $count [expr {$total - 1 - $end}]]
+        lappend readings [dict create amplitude [dict get $reading input] output [dict get $reading output] \
+                              gain_db [dict get $reading gain_db] phase_deg [dict get $reading phase_deg] \
                               mean [expr {[tcl::mathop::+ {*}[lrange $means $first $end]] / double($count)}]]
     }
     return $readings
