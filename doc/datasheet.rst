@@ -465,7 +465,9 @@ at ff_cold on the model are therefore optimistic.
 
 .. image:: plots/imd3_spacing.png
 
-IMD3 against tone spacing comes from SPACINGRUN. The transistors' IMD3 worsens
+IMD3 against tone spacing comes from ``make spacing`` at commit bf903e9 (its 4
+and 10 MHz points equal CI 1efda8e's). At 1 MHz the model reads within 0.2 dB
+of the transistors at both corners in both bands. The transistors' IMD3 worsens
 with the spacing, most on the lower product, because the boost lags the
 envelope: the boost held fixed, 4 and 10 MHz differ by 0.2 dB at tt in band 8,
 against 1.5 dB with it.

@@ -3,6 +3,8 @@
 #   tclsh doc/model_figures.tcl aclr MODEL_FOLDER "RUN NAME" > doc/aclr.rst
 #   tclsh doc/model_figures.tcl tones MODEL_FOLDER "RUN NAME" > doc/twotone.rst
 #   tclsh doc/model_figures.tcl spacing MODEL_FOLDER OUT.dat
+# The spacing mode reads the folders of make spacing, whose runs are tagged
+# with the extra 1 MHz spacing.
 
 lassign $argv mode folder third
 set corners {tt ss_hot ss_cold ff_cold ff_hot}
@@ -109,7 +111,7 @@ switch -- $mode {
             set line $spacing
             foreach {band suffix} $bands {
                 foreach corner {tt ff_hot} {
-                    set values [figures $folder $corner $suffix]
+                    set values [figures $folder ${corner}_extra_spacing_1000000.0 $suffix]
                     append line [format " %.3f %.3f" [figure $values imd3_${spacing}mhz_transistor_dbc] \
                                      [figure $values imd3_${spacing}mhz_model_dbc]]
                 }
