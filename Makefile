@@ -99,7 +99,7 @@ model-plots:
 	    spacing_source='$(SPACING_NAME), transistors and model on the extracted core'" doc/model.gp
 
 # CROSSINGS
-# The corners that CI does not run, each bench at all six at once. The design
+# The corners that CI does not run, each bench at every crossing at once. The design
 # notes record what they print.
 # The carrier benches run in both bands.
 CROSSING_BENCHES := bias quiescent

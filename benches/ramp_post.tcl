@@ -35,6 +35,20 @@ foreach name {p1db_dbm p1db_in_dbm gain_small_db ampm_deg pae_pct} {
     puts [format "%s = %.4f" $name [dict get $figures $name]]
 }
 puts [format "end_dbm = %.4f" $end]
+
+# SMALL-SIGNAL REFERENCE AGAINST S21
+# The deck's own AC run at the carrier echoes S21 into its log. The -40 dBm
+# hold's gain must equal it, or P1dB is read against a gain that is not the
+# small-signal gain.
+set channel [open [file join $env(SIGNOFF_DIR) run.log]]
+set log [read $channel]
+close $channel
+if {![regexp -line {^s21_db = (\S+)\s*$} $log -> s21] || ![string is double -strict $s21]} {
+    error "the ramp's log holds no S21 from its AC run"
+}
+puts [format "reference_error_db = %.4f" [expr {abs([dict get $figures gain_small_db] - $s21)}]]
+puts [format "reference_settle_db = %.4f" $reference_settle_db]
+puts "# reference_settle_db is the -40 dBm hold's gain over its last quarter less that over the quarter before"
 puts [format "end_past_p1db_db = %.4f" $reach]
 puts "# the ramp stops 4 dB of drive past the point where its gain has fallen 1 dB, so end_dbm differs from corner to corner"
 

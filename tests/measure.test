@@ -171,6 +171,55 @@ test ramp-compresses-early {input P1dB below the -20 dBm span start is an error}
     fails {ramp_case early [expr {100.0 * $gainFactor}] $saturation 0.0 0.04} {*below the -20*}
 } -result ok
 
+# SMALL-SIGNAL REFERENCE
+# A ramp that starts 1 dB under its input P1dB is already compressing, so the
+# mean gain over its first dB reads low and puts the 1 dB point too late. The
+# small-signal gain of the limiter, 20 dB, puts it where it is.
+proc late_ramp {name reference} {
+    global workDir gainFactor saturation
+    set path [file join $workDir $name.raw]
+    synthetic::ramp $path $gainFactor $saturation -10.0 -11.0 0.0 600 0.04
+    set raw [pameas::read_raw $path]
+    set stamps [pameas::vector $raw time]
+    set source [pameas::cycles $stamps [pameas::vector $raw v(source)] 836.5e6]
+    set output [pameas::cycles $stamps [pameas::vector $raw v(rfout)] 836.5e6]
+    set supply [pameas::cycles $stamps [pameas::vector $raw i(vpa)] 836.5e6]
+    return [pameas::ramp_figures $source $output [list [list 3.3 [dict get $supply mean]]] 50 50 -20.0 1 $reference]
+}
+
+test ramp-reference-small-signal {against the small-signal gain a late ramp finds the known P1dB} -body {
+    set figures [late_ramp late_reference [expr {20.0 * log10(2.0 * $gainFactor)}]]
+    list [near [dict get $figures p1db_in_dbm] $expectedIn 0.15] [near [dict get $figures p1db_dbm] $expectedP1db 0.1] \
+        [near [dict get $figures gain_small_db] 20.0 1e-9]
+} -result {ok ok ok}
+
+test ramp-reference-first-db {the first dB of a late ramp reads low and puts P1dB late} -body {
+    set figures [late_ramp late_first {}]
+    list [expr {[dict get $figures gain_small_db] < 19.8}] [expr {[dict get $figures p1db_in_dbm] > $expectedIn + 0.3}]
+} -result {1 1}
+
+test ramp-reference-half-db-low {a reference 0.5 dB low moves input P1dB later} -body {
+    set figures [late_ramp late_low [expr {20.0 * log10(2.0 * $gainFactor) - 0.5}]]
+    expr {[dict get $figures p1db_in_dbm] > $expectedIn + 0.3}
+} -result 1
+
+test ramp-reference-factor-two {a reference 6 dB high finds the gain already fallen, an error} -body {
+    fails {late_ramp late_double [expr {20.0 * log10(4.0 * $gainFactor)}]} {*already 1.0 dB below*}
+} -result ok
+
+test ramp-reference-garbled {a reference that is not a number is an error} -body {
+    fails {late_ramp late_garbled 20dB} {*not a number*}
+} -result ok
+
+test held-gain-both-orders {a twice b reads 0 dB from a to b and 12.04 dB from b to a} -body {
+    list [near [pameas::held_gain $leading $lagging 10 50 50.0 50.0] 0.0 0.01] \
+        [near [pameas::held_gain $lagging $leading 10 50 50.0 50.0] 12.041 0.01]
+} -result {ok ok}
+
+test held-gain-outside {cycles past the run are an error} -body {
+    fails {pameas::held_gain $leading $lagging 10 100000 50.0 50.0} {*outside*}
+} -result ok
+
 # REACH PAST COMPRESSION
 # The lagging ramp ends at 0 dBm, about 10 dB past its input P1dB of -10.0 dBm.
 proc short_ramp {name stopDbm cycles} {

@@ -28,10 +28,9 @@ proc pameas::worst {sense pairs} {
 # COMPRESSION POINT
 # pin and gain are per-cycle lists in rising drive. The reference gain is the mean
 # over the first referenceDb of drive. Returns the fractional cycle index at which
-# the gain first falls 1 dB below it, by linear interpolation.
+# the gain first falls 1 dB below it, by linear interpolation, and the reference.
 proc pameas::compression_index {pin gain {referenceDb 1.0} {drop 1.0}} {
-    set count [llength $pin]
-    if {$count < 4} {
+    if {[llength $pin] < 4} {
         error "too few cycles to find compression"
     }
     set start [lindex $pin 0]
@@ -45,19 +44,54 @@ proc pameas::compression_index {pin gain {referenceDb 1.0} {drop 1.0}} {
         incr used
     }
     set reference [expr {$sum / $used}]
+    return [list [compression_below $gain $reference $drop] $reference]
+}
+
+# The fractional cycle index at which the gain first falls drop dB below a given
+# reference, such as the small-signal gain. A gain already that far down at the
+# first cycle is an error, because the point lies before the list.
+proc pameas::compression_below {gain reference {drop 1.0}} {
+    set count [llength $gain]
+    if {$count < 4} {
+        error "too few cycles to find compression"
+    }
+    if {![string is double -strict $reference]} {
+        error "the reference gain is not a number: $reference"
+    }
     set target [expr {$reference - $drop}]
+    if {[lindex $gain 0] <= $target} {
+        error "the gain is already $drop dB below the reference at the first cycle"
+    }
     for {set index 1} {$index < $count} {incr index} {
         set now [lindex $gain $index]
         if {$now <= $target} {
             set before [lindex $gain [expr {$index - 1}]]
-            if {$before <= $target} {
-                return [list [expr {$index - 1}] $reference]
-            }
             set fraction [expr {($before - $target) / ($before - $now)}]
-            return [list [expr {$index - 1 + $fraction}] $reference]
+            return [expr {$index - 1 + $fraction}]
         }
     }
     error "the ramp never compresses by $drop dB"
+}
+
+# GAIN OF A HELD DRIVE
+# Power gain in dB over cycles first to last of per-cycle tables of the
+# open-circuit source behind sourceOhms and the load voltage across loadOhms.
+proc pameas::held_gain {source output first last sourceOhms loadOhms} {
+    set sourceAmplitudes [dict get $source amplitude]
+    set outputAmplitudes [dict get $output amplitude]
+    if {$first < 0 || $first > $last || $last >= min([llength $sourceAmplitudes], [llength $outputAmplitudes])} {
+        error "cycles $first to $last lie outside the [llength $sourceAmplitudes] cycles held"
+    }
+    set available 0.0
+    set delivered 0.0
+    foreach a [lrange $sourceAmplitudes $first $last] b [lrange $outputAmplitudes $first $last] {
+        set available [expr {$available + $a * $a / (8.0 * $sourceOhms)}]
+        set delivered [expr {$delivered + $b * $b / (2.0 * $loadOhms)}]
+    }
+    if {$available <= 0 || $delivered <= 0} {
+        error "no drive or no output over cycles $first to $last"
+    }
+    return [expr {10.0 * log10($delivered / $available)}]
 }
 
 proc pameas::at_index {values position} {
@@ -96,11 +130,18 @@ proc pameas::span {pin from to} {
 # spanStart: drive (dBm) where AM-PM and the peaks begin.
 # smoothCycles: width of the running mean taken over the per-cycle phase before
 # AM-PM is read (1 takes none).
-proc pameas::ramp_figures {source output supplies sourceOhms loadOhms spanStart {smoothCycles 1}} {
+# reference: the small-signal gain in dB, from a held drive before the ramp. Left
+# empty, the mean gain over the ramp's first dB stands in, which reads low on a
+# ramp that is already compressing at its start.
+proc pameas::ramp_figures {source output supplies sourceOhms loadOhms spanStart {smoothCycles 1} {reference {}}} {
     set pin [lmap a [dict get $source amplitude] {dbm_available $a $sourceOhms}]
     set pout [lmap a [dict get $output amplitude] {dbm_delivered $a $loadOhms}]
     set gain [lmap o $pout i $pin {expr {$o - $i}}]
-    lassign [compression_index $pin $gain] position reference
+    if {$reference eq ""} {
+        lassign [compression_index $pin $gain] position reference
+    } else {
+        set position [compression_below $gain $reference]
+    }
 
     set pinCompressed [at_index $pin $position]
     set poutCompressed [at_index $pout $position]
