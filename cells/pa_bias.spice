@@ -45,7 +45,7 @@ Xpd_pa_p pd_pa enable_pa VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1
 * CS REPLICAS
 * Both replicas carry more than one finger to keep the time constant of each gate bias node under 50 ns.
 * The main replica's twelve fingers also keep the envelope boost's path from VGM1 to the gate under 10 ns.
-Xmain_replica VGM1 VGM1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ main CS finger, 60 uA each
+Xmain_replica VGM1 VGM1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.17 m=12 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ main CS finger, 60 uA each
 Xdriver_replica VGD1 VGD1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ driver CS finger, 125 uA each, four for a 150 ohm source
 
 * MAIN STACK LADDER

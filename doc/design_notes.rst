@@ -2579,3 +2579,107 @@ where the model holds the first row's gain and the PA's soft compression (see
 span, so its ff_cold IMD3 (-28.5 dBc in CI 3bcd4af) was optimistic too. No
 row holds the model at ff_cold. A ramp that starts lower for the model bench
 would cover it, at about 2.5 us of small-signal ramp a run, and is not built.
+
+Compression at ff and -40 C
+---------------------------
+
+The ramp's compression reference was the mean gain over its first dB after the
+-21 dBm hold. At ff_cold the PA was already compressing there: S21 read
+33.47 dB, the ramp's reference 32.55 dB, so the 15.73 dBm that CI 1efda8e gave
+as ff_cold's P1dB was close to the 1.9 dB compression point. The ramp now holds
+-40 dBm for the whole carrier cycles in 100 ns before the -21 dBm hold, reads
+the reference over the second half of that hold and compares it with S21 from
+an AC run of the same deck (rows ramp_reference and ramp_reference_band8,
+0.05 dB). Against that reference the circuit of commit 2593687 gave 12.52 dBm
+at ff_cold in band 5 and 12.45 dBm in band 8, and 10.99 and 10.94 dBm at ff,
+-40 C with low passives at 1.98/3.0 V and 1.62/3.0 V, the crossings that
+``make crossings`` now runs beside ff_cold (``signoff sim`` of the ramp, every
+drawn cell extracted).
+
+A stepped drive at ff_cold (a scratch deck under signoff's settings, with 0 V
+sources in the extracted stack) showed where the gain went. From -40 to -20 dBm
+input the main gate's swing and its mean stayed linear, while XM1's fundamental
+drain current over its gate voltage fell 0.87 dB, and XM2's and XM4's currents
+followed XM1's. XM1's drain (n1) swings 2.2 times its gate, in antiphase. At
+l = 0.15 the kit's nfet_01v8 at ff and -40 C has an output conductance three
+times that at tt (0.25 against 0.082 mS a 5 um finger at Vgs 0.86 V and Vds
+0.7 V, from DC sweeps of one finger), and it grows with Vgs. Driving one
+finger's DC characteristic along vgs = Vg0 + a cos, vds = Vd0 - 2.21 a cos
+gives -0.74 dB at a = 0.128 V at ff_cold's 78 uA a finger and Vds 0.98 V,
+against +0.07 dB at tt. The same output conductance puts the quiescent current
+25 % over the mirror's at ff_cold, because the replica sits at Vds = Vgs.
+
+Each lever was tried on copies of the project with the schematics and merged
+extractions edited to the new sizes, not redrawn (``signoff sim`` of the ramp
+in band 5, P1dB in dBm, imd3_est_dbc at tt in dBc):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ss_hot
+     - ff_hot
+     - ff_cold
+     - ff, -40 C, 1.98/3.0 V
+     - imd3_est tt
+   * - none
+     - 16.99
+     - 15.48
+     - 14.75
+     - 12.52
+     - 10.99
+     - -30.72
+   * - main mirror 72 to 56 fingers
+     - 17.91
+     -
+     -
+     - 13.22
+     -
+     - -27.96
+   * - XC2 2.4 to 3.2 pF
+     - 17.07
+     -
+     -
+     - 12.90
+     -
+     - -30.44
+   * - XM1 and replica at l = 0.18
+     - 16.12
+     - 14.40
+     - 14.49
+     - 17.10
+     - 14.93
+     - -31.93
+   * - l = 0.18, XM1 240 fingers, mirror 60
+     - 16.72
+     - 15.07
+     - 15.00
+     - 17.79
+     - 15.61
+     - -30.88
+   * - l = 0.18, XM1 240 fingers, mirror 72
+     - 16.09
+     - 14.50
+     - 14.46
+     - 16.90
+     - 14.99
+     - -31.44
+   * - XM1 and replica at l = 0.17
+     - 16.49
+     - 14.60
+     - 15.14
+     - 17.27
+     - 15.32
+     - -31.45
+
+A lower current and a stiffer XM2 gate act on the cause only weakly, and the
+first costs IMD3 at tt. A longer XM1 cuts the output conductance at ff and
+-40 C to a quarter (0.065 mS at l = 0.17 in the same sweep), and with it the
+compression and the mirror error, while its expansion at tt grows. It also
+lowers the current that XM1 can swing at ss_hot. We kept l = 0.17 with 200
+fingers: l = 0.18 left ss_hot 0.1 dB under the 14.5 dBm aim, and 240 fingers
+would have lengthened the drawn row by a fifth. The replica follows XM1 to
+l = 0.17. The generator keeps the 0.48 um finger pitch up to l = 0.17, so the
+drawn row, the stack and the bias keep their footprint (DRC, LVS and extraction
+clean, ``signoff run signoff/core.toml --only drc,lvs,pex``).

@@ -188,10 +188,11 @@ proc tap_frame {x1 y1 x2 y2} {
 # (upper half), sources on odd ones (lower half), each on metal 2 and 3 bars that
 # run east to x = east past the p-tap and deep n-well rings. The gate pads join
 # on metal 1 and 2 above and below the row and on a bar at the west end. Returns
-# the x of the p-tap ring and of the deep n-well's edge, east of the row.
-proc stacked_nfet {oy fingers finger_width pitch east} {
+# the x of the p-tap ring and of the deep n-well's edge, east of the row. The
+# generator keeps the finger pitch from l = 0.15 up to 0.17.
+proc stacked_nfet {oy fingers finger_width pitch east {length 0.15}} {
     set half [expr {$fingers * $pitch / 2}]
-    device sky130_fd_pr__nfet_01v8 0 $oy 0 w $finger_width l 0.15 nf $fingers m 1
+    device sky130_fd_pr__nfet_01v8 0 $oy 0 w $finger_width l $length nf $fingers m 1
 
     set top [expr {$finger_width / 2.0}]
     for {set j 0} {$j <= $fingers} {incr j} {

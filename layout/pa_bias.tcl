@@ -29,6 +29,7 @@ set driver_hold_units 14        ;# each 500 kohm half of the cascode's hold divi
 set finger(nmirror) {nfet_01v8 10 2 3.0}
 set finger(pmirror) {pfet_01v8 4 1 2.0}
 set finger(ncs) {nfet_01v8 5 0.15 1.1}
+set finger(nreplica) {nfet_01v8 5 0.17 1.1}
 set finger(nclamp) {nfet_01v8 1 0.15 1.1}
 set finger(pswitch) {pfet_01v8 5 0.15 1.1}
 set finger(plinear) {pfet_01v8 5 0.5 1.5}
@@ -127,9 +128,9 @@ set nmirror_extent $row_extent
 # the thin-oxide fingers.
 # VLIN's clamp comes first, so that its bus in this row stays short.
 set fingers {{nclamp VLIN VSS PD} gap}
-foreach {count drain source} [list $main_replica_fingers VGM1 VSS $driver_replica_fingers VGD1 VSS \
-        $main_base_fingers main_base VSS $driver_base_fingers driver_base driver_foot] {
-    for {set i 0} {$i < $count} {incr i} { lappend fingers [list ncs $drain $source $drain] }
+foreach {type count drain source} [list nreplica $main_replica_fingers VGM1 VSS ncs $driver_replica_fingers VGD1 VSS \
+        ncs $main_base_fingers main_base VSS ncs $driver_base_fingers driver_base driver_foot] {
+    for {set i 0} {$i < $count} {incr i} { lappend fingers [list $type $drain $source $drain] }
     lappend fingers gap
 }
 lappend fingers {nclamp VGM1 VSS PD} {nclamp VGD1 VSS PD} {nclamp enable VSS PD} \

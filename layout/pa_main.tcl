@@ -1,6 +1,7 @@
 # DEVICE COUNTS
 set fingers 200         ;# per stacked device
 set finger_width 5
+set cs_length 0.17      ;# XM1 only
 set damping_units 3
 set damping_length 0.78
 set snubber_units 3
@@ -8,7 +9,7 @@ set snubber_length 1.29
 set bypass_unit 27.33
 set filter_unit 30
 
-# nfet_01v8 finger pitch at l = 0.15 with shared contacts, as the generator draws it
+# nfet_01v8 finger pitch at l = 0.15 to 0.17 with shared contacts, as the generator draws it
 set pitch 0.48
 set half [expr {$fingers * $pitch / 2}]
 set stack_pitch 16.6    ;# between device centres, for the 6.3 um deep n-well space
@@ -28,8 +29,8 @@ for {set k 0} {$k < 4} {incr k} {
     lappend centres [expr {$k * $stack_pitch}]
 }
 lassign $centres y1 y2 y3 y4
-foreach y $centres {
-    stacked_nfet $y $fingers $finger_width $pitch $east
+foreach y $centres length [list $cs_length 0.15 0.15 0.15] {
+    stacked_nfet $y $fingers $finger_width $pitch $east $length
 }
 set gate_west [expr {-$half - 1.95}]
 set ring_x [expr {$half + 0.57}]
