@@ -146,7 +146,7 @@ proc run_model {name samples step {options {}}} {
 # The slow input ramp on the transistors, per cycle, with the boost current's
 # cycle mean (uA) beside it.
 proc ramp_run {} {
-    global smoothCycles
+    global smoothCycles levelFloor
     set raw [simulate ramp ramp_drive.spice ramp.raw]
     set ramp [read_ramp $raw]
     set boost [dict get [pameas::trimmed [pameas::cycle_stats [pameas::vector $raw i(v.x1.vboost)] \
@@ -157,19 +157,25 @@ proc ramp_run {} {
     dict set ramp rows [pameas::envelope_table [dict get $ramp source amplitude] [dict get $ramp output amplitude] \
                             [dict get $figures phase] 0 [expr {[llength [dict get $figures pin]] - 1}] 0.05 $boost]
     dict set ramp boost_p1db_ua [pameas::at_index $boost [dict get $figures position]]
+    dict set ramp level_span_ua [expr {max([dict get $ramp boost_p1db_ua], $levelFloor)}]
     return $ramp
 }
 
 # BOOST GRID
 # The model's tables at three boost levels: none, and 1 and 1.5 times the
-# settled boost at input P1dB. Six held drives span the top 20 dB of the ramp:
-# the boost acts in the top 12 dB, and a lagging boost still acts well below. At each, a current forced into the main gate's bias node
+# settled boost at input P1dB, or 2 uA (0.7 mV on the gate) where that is less.
+# At -40 C the boost at P1dB is near zero and can be slightly negative. Six held
+# drives span the top 20 dB of the ramp: the boost acts in the top 12 dB, and a
+# lagging boost still acts well below. The second lies 11 dB under the ramp's
+# end, so that at ff_cold, whose ramp spans 11.5 dB, one held drive with little
+# boost lies on the ramp for the check below. At each, a current forced into the main gate's bias node
 # takes the boost there to the level: the level less the detector's own boost
 # at that drive on the ramp. The detector itself is left as it is, because
 # holding its gate would load the driver drain through its coupling capacitor.
 # The envelope steps give the boost path's time constant and gain. Returns the
 # names of the decks written, to run beside the bench's own.
-set gridOffsets {-20 -12 -8 -5 -2 0}
+set gridOffsets {-20 -11 -8 -5 -2 0}
+set levelFloor 2.0
 set gridScales {0.0 1.0 1.5}
 set gridCycles 10
 set gridFirstHold 150e-9
@@ -187,7 +193,7 @@ proc grid_decks {ramp} {
     set names {}
     set deck 0
     foreach scale $gridScales {
-        set level [expr {$scale * [dict get $ramp boost_p1db_ua]}]
+        set level [expr {$scale * [dict get $ramp level_span_ua]}]
         set parameters {}
         set index 1
         foreach drive $drives {
@@ -234,7 +240,7 @@ proc boost_model {ramp} {
         set perCycle [pameas::samples_per_cycle [pameas::time_step $times] $frequency]
         set detector [dict get [pameas::cycle_stats [pameas::vector $raw i(v.x1.vboost)] $perCycle] mean]
         set readings [pameas::hold_readings $source $output $detector $ends $gridCycles]
-        set level [expr {$scale * [dict get $ramp boost_p1db_ua]}]
+        set level [expr {$scale * [dict get $ramp level_span_ua]}]
         set amplitudes [lmap row [dict get $ramp rows] {lindex $row 0}]
         set settled [lmap row [dict get $ramp rows] {lindex $row 3}]
         set readings [lmap reading $readings {

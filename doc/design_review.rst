@@ -514,3 +514,20 @@ both bands with the five cells drawn, and what was left lying outside the
        them. The twotone bench and its second ramp are gone. The 1 MHz
        two-tones run from ``make spacing``.
      - CICOST.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1. P1dB at ff and -40 C was read against an already compressed gain.
+       Against S21 it was 12.5 dBm.
+     - serious
+     - Reference from a -40 dBm hold; XM1 and its replica at l = 0.17.
+     - Rows ramp_reference, p1db, p1db_band8; ``make crossings``.
