@@ -166,15 +166,15 @@ proc ramp_run {} {
 # settled boost at input P1dB, or 2 uA (0.7 mV on the gate) where that is less.
 # At -40 C the boost at P1dB is near zero and can be slightly negative. Six held
 # drives span the top 20 dB of the ramp: the boost acts in the top 12 dB, and a
-# lagging boost still acts well below. The second lies 11 dB under the ramp's
-# end, so that at ff_cold, whose ramp spans 11.5 dB, one held drive with little
-# boost lies on the ramp for the check below. At each, a current forced into the main gate's bias node
-# takes the boost there to the level: the level less the detector's own boost
-# at that drive on the ramp. The detector itself is left as it is, because
+# lagging boost still acts well below. Every held drive but the lowest lies at
+# least 0.5 dB above the ramp's start, so that one with little boost lies on the
+# ramp for the check below where the ramp spans under 12.5 dB (ff_cold). At
+# each, a current forced into the main gate's bias node takes the boost there to
+# the level: the level less the detector's own boost at that drive on the ramp. The detector itself is left as it is, because
 # holding its gate would load the driver drain through its coupling capacitor.
 # The envelope steps give the boost path's time constant and gain. Returns the
 # names of the decks written, to run beside the bench's own.
-set gridOffsets {-20 -11 -8 -5 -2 0}
+set gridOffsets {-20 -12 -8 -5 -2 0}
 set levelFloor 2.0
 set gridScales {0.0 1.0 1.5}
 set gridCycles 10
@@ -185,10 +185,17 @@ proc grid_decks {ramp} {
     global gridOffsets gridScales ohms
     set amplitudes [lmap row [dict get $ramp rows] {lindex $row 0}]
     set settled [lmap row [dict get $ramp rows] {lindex $row 3}]
+    set start [lindex [dict get $ramp figures pin] 0]
     set drives {}
     foreach offset $gridOffsets {
         set dbm [expr {[dict get $ramp end] + $offset}]
+        if {$offset != [lindex $gridOffsets 0]} {
+            set dbm [expr {max($dbm, $start + 0.5)}]
+        }
         lappend drives [expr {sqrt(8.0 * $ohms * 1e-3 * pow(10.0, $dbm / 10.0))}]
+    }
+    if {[lsort -real -unique $drives] ne $drives} {
+        fail "the held drives [lmap a $drives {format %.2f [pameas::dbm_available $a $ohms]}] dBm do not rise"
     }
     set names {}
     set deck 0

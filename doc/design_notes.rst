@@ -2683,3 +2683,142 @@ would have lengthened the drawn row by a fifth. The replica follows XM1 to
 l = 0.17. The generator keeps the 0.48 um finger pitch up to l = 0.17, so the
 drawn row, the stack and the bias keep their footprint (DRC, LVS and extraction
 clean, ``signoff run signoff/core.toml --only drc,lvs,pex``).
+
+Corner crossings with XM1 at l = 0.17
+-------------------------------------
+
+``make crossings`` at commit d60f7a9 ran the sparam and ramp benches at the
+eight crossings in both bands, and the bias and quiescent benches once, every
+drawn cell extracted. P1dB is read against the -40 dBm reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - P1dB, band 5 / 8
+     - Peak Vds
+     - AM-PM
+     - Gain, band 5 / 8
+     - Quiescent power
+   * - ff, 85 C, 1.98/3.6 V
+     - 17.90 / 18.30 dBm
+     - 1.61 V
+     - 1.94 deg
+     - 27.31 / 27.00 dB
+     - 86.2 mW
+   * - ss, 85 C, 1.98/3.6 V
+     - 16.90 / 17.04 dBm
+     - 1.60 V
+     - 0.61 deg
+     - 27.25 / 26.96 dB
+     - 76.3 mW
+   * - ss, -40 C, 1.98/3.6 V
+     - 17.18 / 17.28 dBm
+     - 1.70 V
+     - 1.28 deg
+     - 30.07 / 29.72 dB
+     - 73.8 mW
+   * - ff, -40 C, high passives, 1.98/3.6 V
+     - 17.23 / 17.31 dBm
+     - 1.59 V
+     - 1.62 deg
+     - 32.07 / 31.67 dB
+     - 85.0 mW
+   * - ss, 85 C, low passives, 1.62/3.0 V
+     - 16.56 / 16.86 dBm
+     - 1.57 V
+     - 2.77 deg
+     - 25.32 / 25.05 dB
+     - 55.6 mW
+   * - ff, -40 C, low passives, 1.62/3.0 V
+     - 15.51 / 15.72 dBm
+     - 1.33 V
+     - 0.83 deg
+     - 28.11 / 27.73 dB
+     - 55.6 mW
+   * - ff, -40 C, low passives, 1.98/3.0 V
+     - 15.32 / 15.43 dBm
+     - 1.32 V
+     - 0.22 deg
+     - 30.90 / 30.51 dB
+     - 72.3 mW
+   * - ff, -40 C, low passives, 1.62/3.6 V
+     - 17.56 / 18.00 dBm
+     - 1.53 V
+     - 0.51 deg
+     - 29.02 / 28.64 dB
+     - 68.0 mW
+
+Peak Vds and AM-PM are the worse of the two bands. Every figure that a locked
+or project row judges at the five corners is inside its limit at the
+crossings too: flatness 0.28 dB at most, S11 at the centres -15.5 dB or
+better, the drive ratio's difference 0.11 dB at most, K at least 110 and B1
+positive, the slowest bias node 41.6 ns, the envelope path 8.6 ns, the
+replica's ripple 4.13 % and the driver gate's shift 0.34 mV at most, and every
+junction reverse-biased (-0.089 V at worst, ff at -40 C with high passives).
+The lowest P1dB, 15.32 dBm at ff, -40 C, 1.98/3.0 V, was 10.99 dBm before XM1
+was lengthened.
+
+Boost grid at -40 C
+-------------------
+
+With XM1 at l = 0.17 the model bench stopped at ss_cold in both bands and at
+ff_cold in band 5 (``signoff run signoff/pa.toml`` at commit da59f8a's
+circuit). At ss_cold the settled boost at P1dB is -1.35 uA in band 5 and
+-0.89 uA in band 8: the detector is nearly off at -40 C, and the mirror's
+copy of the standing current and its return differ by that much under drive.
+The boost levels, 0, 1 and 1.5 times that figure, then fell, and the table
+was refused. At ff_cold the ramp now spans only 11.5 dB, so the held drive
+12 dB under its end lay below its start, and the next one already carried more
+boost than the check of the no-boost level allows.
+
+Fix: the levels span at least 2 uA (0.7 mV on the main gate), and every held
+drive but the lowest is raised to 0.5 dB above the ramp's start where it would
+lie below it, which happens at ff_cold alone. Moving the second held drive to
+11 dB under the ramp's end for every corner was tried first and lost ff_hot's
+check instead (``make spacing``). ``signoff sim`` of the model bench at ss_cold
+and ff_cold in both bands then gave model_gain at most 0.017 dB and
+model_phase at most 0.004 deg.
+
+Linearizer after the main device's change
+-----------------------------------------
+
+The longer XM1 moved pa_nolin's AM-PM at tt from 0.52 to 0.41 deg, its phase
+now falling 0.32 deg from -20 dBm to P1dB, while MP with 64 fingers still
+pushes the phase up 0.10 deg, and the stretch row ampm_halved fell from 2.03
+to 1.59 (``signoff run signoff/pa.toml`` at commit da59f8a's circuit). Three
+finger counts at tt (the linearizer bench, the finger count changed in the
+schematic and the merged extraction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - MP fingers
+     - Phase shift with MP
+     - AM-PM with MP
+     - AM-PM without
+     - ampm_ratio
+   * - 56
+     - -0.02 deg
+     - 0.24 deg
+     - 0.41 deg
+     - 1.68
+   * - 60
+     - +0.03 deg
+     - 0.23 deg
+     - 0.41 deg
+     - 1.79
+   * - 64
+     - +0.10 deg
+     - 0.26 deg
+     - 0.41 deg
+     - 1.59
+
+As in "Linearizer set last", what is left with MP is the bend of the curve
+inside the span, 0.23 to 0.26 deg, which no finger count removes, and the
+three differ by less than the 0.07 deg that the simulator's phase noise
+spreads AM-PM between builds. MP keeps its 64 fingers and its layout, and the
+stretch row stays missed. With exactly 50 uA into IREF in place of the
+benches' source (its 1 Mohm left out, ``signoff sim`` of the linearizer bench
+at tt at commit da59f8a) the PA reads 0.35 deg with MP and 0.34 deg without,
+a ratio of 0.96.
