@@ -19,7 +19,7 @@ Results
 -------
 
 The results table below comes from one whole CI run, ``bash .ci/run`` in a
-clean clone of commit 1efda8e with an empty HOME, at all five corners. Rows
+clean clone of commit 28a5b99 with an empty HOME, at all five corners. Rows
 whose name ends in _band8 hold at 897.5 MHz, the others at 836.5 MHz. The
 source column says what was simulated:
 
@@ -28,6 +28,12 @@ source column says what was simulated:
   matches and linearizer inductor from their schematics;
 - *model*: the complex-envelope model in Icarus, with tables made at that
   corner from the extracted core.
+
+Every bench feeds IREF from one source, 50 uA from VDD with 1 Mohm across it
+(``benches/supplies.spice``). At tt the reference diode sits at 0.673 V, so
+the pin takes 51.13 uA, and every figure in this datasheet is taken at that
+current. With exactly 50 uA into the pin, S21 at tt reads 0.2 dB lower and the
+linearizer's stretch figure falls further (see below).
 
 .. list-table:: Corners
    :header-rows: 1
@@ -72,27 +78,34 @@ source column says what was simulated:
 .. include:: results.rst
 
 In that run every row is met, and both configurations end in SIGNOFF PASS. The
-stretch row s11 is met at -17.95 dB, and the stretch row ampm_halved at 2.03:
-the PA without the linearizer reads 0.52 deg of AM-PM at tt against 0.25 deg
-with it. The rows marked with samples give the worst of their fixed-seed
+stretch row s11 is met at -17.93 dB. The stretch row ampm_halved fails at
+1.59: the PA without the linearizer reads 0.41 deg of AM-PM at tt against
+0.26 deg with it. With exactly 50 uA into IREF it fails further, at 0.96
+(0.34 deg without the linearizer, 0.35 deg with it, a ``signoff sim`` of the
+linearizer bench at commit da59f8a's circuit with the source's 1 Mohm left
+out). The rows marked with samples give the worst of their fixed-seed
 mismatch samples at tt. The specification holds PAE, quiescent power and IMD3
-at tt only. gain_ceiling, gain_ceiling_band8, gain_flatness,
+at tt only. gain_ceiling, gain_ceiling_band8, ramp_reference,
+ramp_reference_band8, gain_flatness,
 gain_flatness_band8, s11_centres, drive_ratio, pd_current, twotone,
 twotone_10mhz, twotone_10mhz_hot, twotone_10mhz_band8, envelope_tau, replica_ripple, gate_shift, bias_tau, pd_vds, wake_vds and
 wake_vgd are the project's own rows.
 
-P1dB, AM-PM and PAE come from one transient whose input rises 0.4 dB every
-100 ns from -21 dBm available until 4 dB past that corner's own input P1dB,
-on Gear steps of at most 10 ps. AM-PM is the peak-to-peak output phase from
+P1dB, AM-PM and PAE come from one transient on Gear steps of at most 10 ps.
+Its input is held at -40 dBm available for the whole carrier cycles in 100 ns,
+then at -21 dBm for 100 ns, and then rises 0.4 dB every 100 ns until 4 dB past
+that corner's own input P1dB. P1dB is where the gain has fallen 1 dB below the
+gain of the -40 dBm hold, which rows ramp_reference and ramp_reference_band8
+hold within 0.05 dB of S21 from an AC run of the same deck (0.011 dB at
+most). AM-PM is the peak-to-peak output phase from
 -20 dBm input up to input P1dB. IMD3 is taken on the model with two tones 4 MHz
 apart, each 6 dB below the output P1dB. The model carries the envelope bias's
 memory as a state, and the model bench holds it against two-tones on the
 transistors at 4 and 10 MHz (rows twotone, twotone_10mhz, twotone_10mhz_hot
 and twotone_10mhz_band8; see "Complex-envelope model").
 
-The benches print more than the rows hold. From CI 3bcd4af, whose ramp figures
-differ from CI 1efda8e's only in their last digit, with each cell giving
-band 5 / band 8:
+The benches print more than the rows hold. From the same run, with each cell
+giving band 5 / band 8:
 
 .. list-table:: Further figures
    :header-rows: 1
@@ -105,91 +118,92 @@ band 5 / band 8:
      - ff_hot
      - Source
    * - Input P1dB (dBm)
-     - -9.54 / -9.03
-     - -9.12 / -8.71
-     - -10.42 / -9.94
-     - -15.81 / -15.63
-     - -7.70 / -6.94
+     - -10.20 / -9.76
+     - -9.92 / -9.56
+     - -11.36 / -10.92
+     - -13.51 / -12.90
+     - -8.08 / -7.51
      - extracted core
    * - PAE at P1dB (%)
-     - 37.7 / 38.3
-     - 33.8 / 33.9
-     - 38.6 / 38.7
-     - 27.3 / 26.4
-     - 28.8 / 30.0
+     - 35.5 / 35.9
+     - 30.0 / 30.0
+     - 36.0 / 36.1
+     - 34.9 / 35.7
+     - 30.8 / 31.4
      - extracted core
    * - Least Vds of a stacked device at P1dB (V)
-     - 0.13 / 0.13
-     - 0.16 / 0.17
+     - 0.14 / 0.14
+     - 0.17 / 0.17
      - 0.12 / 0.12
-     - 0.14 / 0.15
-     - 0.18 / 0.18
+     - 0.11 / 0.12
+     - 0.17 / 0.16
      - extracted core
    * - Peak Vsg of MP over the ramp (V)
-     - 1.36 / 1.39
-     - 1.31 / 1.34
-     - 1.47 / 1.50
-     - 1.33 / 1.35
-     - 1.28 / 1.31
+     - 1.35 / 1.37
+     - 1.29 / 1.32
+     - 1.45 / 1.48
+     - 1.37 / 1.39
+     - 1.27 / 1.30
      - extracted core
    * - Main gate's rise from the envelope bias, at P1dB (mV)
-     - 7.4 / 10.9
-     - 7.3 / 9.1
-     - 1.0 / 1.4
-     - 0.9 / 1.0
-     - 27.5 / 39.3
+     - 4.7 / 6.7
+     - 4.7 / 5.7
+     - 0.5 / 0.6
+     - 3.6 / 5.2
+     - 21.8 / 29.6
      - extracted core
    * - imd3_dbc, two tones on the model (dBc)
-     - -30.74 / -30.71
-     - -30.46 / -30.39
-     - -30.76 / -30.79
-     - -28.46 / -28.53
-     - -31.39 / -31.15
+     - -31.12 / -30.95
+     - -30.97 / -30.86
+     - -31.74 / -31.74
+     - -32.20 / -32.28
+     - -28.85 / -28.03
      - model
    * - imd3_est_dbc, from the ramp bench's own tables (dBc)
-     - -30.69 / -30.64
-     - -30.40 / -30.30
-     - -30.83 / -30.84
-     - -28.44 / -28.53
-     - -31.28 / -31.02
+     - -31.45 / -31.49
+     - -31.35 / -31.32
+     - -31.88 / -31.96
+     - -32.71 / -32.94
+     - -29.61 / -29.12
      - extracted core
    * - S11 at the centre (dB)
-     - -17.95 / -22.57
-     - -15.43 / -21.00
-     - -16.87 / -24.32
-     - -17.03 / -16.61
-     - -17.89 / -19.49
+     - -17.93 / -22.53
+     - -15.42 / -20.98
+     - -16.85 / -24.28
+     - -17.02 / -16.60
+     - -17.86 / -19.47
      - extracted core
    * - V(gm)/V(dd) at the centre (dB)
-     - 0.67 / 0.61
-     - 0.28 / 0.27
-     - 0.32 / 0.28
-     - 1.23 / 1.15
-     - 1.11 / 1.04
+     - 0.73 / 0.65
+     - 0.34 / 0.32
+     - 0.39 / 0.34
+     - 1.27 / 1.17
+     - 1.18 / 1.07
      - extracted core
    * - Function gain 1 us after PD falls (dB, band 5)
-     - 27.46
-     - 25.61
-     - 27.41
-     - 31.33
-     - 23.25
+     - 27.45
+     - 25.26
+     - 27.56
+     - 31.06
+     - 24.29
      - extracted core
    * - Gain in power-down, same bench (dB, band 5)
-     - -87.8
-     - -88.7
-     - -88.6
+     - -87.7
+     - -88.4
+     - -88.5
      - -87.5
-     - -87.0
+     - -86.8
      - extracted core
 
-IMD3 at ff_cold, -28.5 dBc, is worse than at tt, where the specification holds
-it. The two IMD3 figures differ only in the ramp they come from: the model bench
-runs its own ramp on 10 ps trapezoidal steps, the ramp bench on 10 ps Gear
-steps. The main gate's rise is the envelope bias at work: largest at ff and
-85 C, where the fixed bias lacks expansion, and about a millivolt at -40 C.
-V(gm)/V(dd) is the main gate's small-signal swing against the driver drain's,
-which the envelope detector senses. It is the same at both centres within
-0.08 dB, so the boost acts alike in both bands.
+IMD3 at ff_hot, -28.85 dBc in band 5 and -28.03 dBc in band 8 on the model,
+is worse than at tt, where the specification holds it. The two IMD3 figures
+differ only in the ramp they come from: the model bench runs its own ramp on
+10 ps trapezoidal steps, the ramp bench on 10 ps Gear steps. The main gate's
+rise is the envelope bias at work: largest at ff and 85 C, where the fixed bias
+lacks expansion, and under a millivolt at ss and -40 C. V(gm)/V(dd) is the
+main gate's small-signal swing against the driver drain's, which the envelope
+detector senses. It is the same at both centres within 0.11 dB, so the boost
+acts alike in both bands.
 
 Typical curves
 --------------
@@ -200,13 +214,13 @@ Typical curves
 .. image:: plots/sparam_bands.png
 .. image:: plots/sparam.png
 
-Across each band the gain is flat within 0.16 dB (band 5) and 0.26 dB (band 8)
-at every corner, and S11 stays under -15 dB at both centres (CI run of commit
-3bcd4af). Below the bands the small-signal gain peaks near 430 MHz, at 36.0 dB
-at tt and 40.5 dB at ff_cold, 8 dB above its in-band value, and S11 rises
-to about -6 dB there. K stays above 1 and B1 positive from 50 MHz to 6 GHz at
-every corner, so the peak is not an instability, but the filtering ahead of the
-PA must take care of signals near 430 MHz.
+Across each band the gain is flat within 0.16 dB (band 5) and 0.24 dB (band 8)
+at every corner, and S11 stays under -15 dB at both centres (CI 28a5b99).
+Below the bands the small-signal gain peaks near 430 MHz, at 36.2 dB at tt and
+38.8 dB at ff_cold, 7 to 8.5 dB above its in-band value, and S11 rises to about
+-7 dB there. K stays above 1 and B1 positive from 50 MHz to 6 GHz at every
+corner, so the peak is not an instability, but the filtering ahead of the PA
+must take care of signals near 430 MHz.
 
 Ports
 -----
@@ -241,7 +255,8 @@ Ports
    * - IREF
      - input
      - 50 uA into the pin
-     - bias reference current
+     - bias reference current; the figures here are taken from a 50 uA
+       source with 1 Mohm across it from VDD, 51.13 uA into the pin at tt
    * - PD
      - input
      - 1.8 V CMOS
@@ -290,7 +305,7 @@ and wake_vgd hold to 2.0 V at every corner. The pd bench powers
 up with PD high and no input and reads the currents and the stack's Vds once
 every node has settled, a second time with VDD at 0 and VDDPA at 3.6 V.
 
-.. list-table:: Power-down, pd bench in the CI run of commit 3bcd4af, extracted core
+.. list-table:: Power-down, pd bench in CI 28a5b99, extracted core
    :header-rows: 1
 
    * - Corner
@@ -299,11 +314,11 @@ every node has settled, a second time with VDD at 0 and VDDPA at 3.6 V.
      - VDDPA with VDD absent
    * - tt
      - 5.10 uA
-     - 0.900 V
+     - 0.925 V
      - 3.60 uA
    * - ss_hot
      - 4.08 uA
-     - 0.900 V
+     - 0.920 V
      - 3.17 uA
    * - ss_cold
      - 4.32 uA
@@ -314,13 +329,13 @@ every node has settled, a second time with VDD at 0 and VDDPA at 3.6 V.
      - 0.990 V
      - 4.20 uA
    * - ff_hot
-     - 5.70 uA
-     - 0.900 V
-     - 3.98 uA
+     - 5.69 uA
+     - 0.937 V
+     - 3.96 uA
 
 The function bench's gain 1 us after PD falls and its gain in power-down, in
 the same run, are in the further figures above. The quiescent bench reads
-67.6 mW at tt with PD low (12.75 mA from VDDPA), in the same run.
+66.3 mW at tt with PD low (12.38 mA from VDDPA), in the same run.
 
 Application circuit
 -------------------
@@ -442,35 +457,34 @@ is its self-checking testbench. Icarus 13 builds both with ``iverilog -g2012``.
 The model bench makes one table a corner and band from the extracted core: its
 own ramp, three runs with the boost forced to each level at six held drives
 over the top 20 dB of the ramp, and the bias bench's envelope steps, which give
-tau (the path from the detector's drain, 9.5 ns at ff_hot to 13.0 ns at
-ss_hot) and G (13.5). Against a constant-drive transient 3 dB below input P1dB
-it agrees within 0.015 dB and 0.021 deg at every corner in both bands (rows
-model_gain and model_phase).
+tau (the path from the detector's drain, 9.5 ns at ff_hot to 13.1 ns at
+ss_hot) and G (13.2 to 13.7). Where the settled boost at input P1dB is under
+2 uA, as at ss_cold, the levels are 0, 2 and 3 uA. Against a constant-drive
+transient 3 dB below input P1dB it agrees within 0.017 dB and 0.018 deg at
+every corner in both bands (rows model_gain and model_phase).
 
 Two tones on the transistors, each 6 dB below output P1dB, against the model
-at the same tone power, in CI 1efda8e (the products are in dBc, the
+at the same tone power, in CI 28a5b99 (the products are in dBc, the
 difference the model against the transistors at their own tone power):
 
 .. include:: twotone.rst
 
-The model holds the transistors within 0.5 dB at 4 MHz and 0.7 dB at 10 MHz at
-every corner in both bands but ff_cold (rows twotone, twotone_10mhz,
+The model holds the transistors within 0.37 dB at 4 MHz and 0.79 dB at 10 MHz
+at every corner in both bands (rows twotone, twotone_10mhz,
 twotone_10mhz_hot and twotone_10mhz_band8 hold 1 dB at tt and ff_hot, at most
-0.39 dB). With one time constant for a path of two poles of like size it reads
-up to 0.5 dB pessimistic at 4 MHz and up to 0.7 dB optimistic at 10 MHz. At
-ff_cold it reads 1.5 to 1.8 dB optimistic at both spacings: there input P1dB
-lies only 5 dB above the ramp's -21 dBm start, and below the table's first row
-the model is linear, while the PA's soft compression still acts. IMD3 and ACLR
-at ff_cold on the model are therefore optimistic.
+0.44 dB). With one time constant for a path of two poles of like size it reads
+up to 0.37 dB pessimistic at 4 MHz at ff_hot, and up to 0.8 dB optimistic at
+10 MHz, most at ff_cold and ss_hot. Its tables start at the ramp's -21 dBm
+and hold the first row's gain below it, which at ff_cold, where input P1dB is
+-13.5 dBm, leaves it up to 0.37 dB optimistic at 4 MHz.
 
 .. image:: plots/imd3_spacing.png
 
-IMD3 against tone spacing comes from ``make spacing`` at commit bf903e9 (its 4
-and 10 MHz points equal CI 1efda8e's). At 1 MHz the model reads within 0.2 dB
+IMD3 against tone spacing comes from ``make spacing`` at commit 28a5b99 (its 4
+and 10 MHz points equal CI 28a5b99's). At 1 MHz the model reads within 0.15 dB
 of the transistors at both corners in both bands. The transistors' IMD3 worsens
 with the spacing, most on the lower product, because the boost lags the
-envelope: the boost held fixed, 4 and 10 MHz differ by 0.2 dB at tt in band 8,
-against 1.5 dB with it.
+envelope.
 
 W-CDMA ACLR
 -----------
@@ -489,37 +503,38 @@ under its limit. Output power is the channel's power through the filter.
 
 .. image:: plots/aclr.png
 
-At tt ACLR1 reaches -40 dBc at 14.47 dBm (2.5 dB under P1dB) and -33 dBc at
-15.77 dBm (1.2 dB under) in band 5, with ACLR2 at -63 and -57 dBc there. The
-least output power at -33 dBc is 14.12 dBm (ff_hot, band 5), where the boost
-carries P1dB and the PA compresses sooner. At ff_cold ACLR1 stays under
--33 dBc until the uplink's peaks reach the table's end, so only a bound is
-given. Each figure comes from the model, which reads 10 MHz two-tones up to
-0.7 dB better than the transistors (1.8 dB at ff_cold), so the powers here may
-be a few tenths of a dB high. The table and curve come from CI 1efda8e.
+At tt ACLR1 reaches -40 dBc at 14.19 dBm (2.3 dB under P1dB) and -33 dBc at
+15.67 dBm (0.8 dB under) in band 5, with ACLR2 at -65 and -59 dBc there. The
+least output power at -33 dBc is 13.84 dBm (ff_hot, band 5), where the boost
+carries P1dB and the PA compresses sooner. At ff_cold in band 8 ACLR1 stays
+under -33 dBc until the uplink's peaks reach the table's end, so only a bound
+is given. Each figure comes from the model, which reads 10 MHz two-tones up to
+0.8 dB better than the transistors, so the powers here may be a few tenths of a
+dB high. The table and curve come from CI 28a5b99.
 
 Limits of use
 -------------
 
 - The PA serves band 5 and band 8 on one tuning. Output P1dB is at least
-  14.75 dBm at every corner in both bands in the CI run of commit 1efda8e,
-  with every drawn cell extracted, lowest at ff_hot, where the envelope bias
-  carries it.
-- The corner crossings that ``make crossings`` runs are in the design notes
-  ("Corner crossings on the drawn core").
-- The linearizer halves AM-PM at tt, with little to spare: the PA without it
-  reads 0.52 deg against 0.25 deg with it (stretch row ampm_halved, 2.04).
-  AM-PM is largest at ff_hot, 1.76 deg in band 5 and 2.64 deg in band 8.
-- The small-signal gain peaks near 430 MHz, 8 dB above its in-band value (see
-  the typical curves).
-- IMD3 at tt is within 0.35 dB of its -30 dBc row in band 5 and 0.04 dB in
-  band 8, on the model with the boost's memory (the memoryless model read
-  0.74 and 0.71 dB). The transistors at 4 MHz read -30.48 and -30.21 dBc, so
-  band 8 holds its row with 0.2 dB to spare at tt, and IMD3 at ff_hot in
-  band 8 reads -29.6 dBc on the transistors, where the specification does not
-  hold it.
+  14.59 dBm at every corner in both bands in CI 28a5b99, with every drawn
+  cell extracted, lowest at ss_hot, and at least 15.32 dBm at the eight corner
+  crossings (design notes, "Corner crossings with XM1 at l = 0.17").
+- The linearizer does not halve AM-PM: the stretch row ampm_halved fails at
+  1.59 at tt, 0.41 deg without the linearizer against 0.26 deg with it, and at
+  0.96 with exactly 50 uA into IREF (0.34 and 0.35 deg). AM-PM is largest at
+  ff_hot, 1.67 deg in band 5 and 2.47 deg in band 8. With exactly 50 uA into
+  IREF the ramp reads 0.35 and 0.80 deg at tt and 1.93 and 2.84 deg at ff_hot,
+  in bands 5 and 8 (``signoff sim`` of the ramp at commit da59f8a's circuit),
+  all far inside the 6 deg row.
+- The small-signal gain peaks near 430 MHz, 7 to 8.5 dB above its in-band value
+  (see the typical curves).
+- IMD3 at tt is 1.12 dB inside its -30 dBc row in band 5 and 0.95 dB in band 8,
+  on the model with the boost's memory. The transistors at 4 MHz read -31.17
+  and -31.03 dBc, and at 10 MHz -30.08 and -29.66 dBc. IMD3 at ff_hot in
+  band 8 reads -28.39 dBc on the transistors at 4 MHz, where the specification
+  does not hold it.
 - Each stacked device is designed for a peak Vds under 2.0 V at P1dB into
-  50 ohm (1.60 V at most, ss_cold). Overdrive and load mismatch are beyond
+  50 ohm (1.55 V at most, ss_cold). Overdrive and load mismatch are beyond
   the specification and have no bench in the project yet. The fourth design
   review's runs at ff_cold, on the design before this tuning, put the top
   device at 2.55 V into a 3:1 VSWR at the worst of four phases and at 2.05 V

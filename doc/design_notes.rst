@@ -2579,6 +2579,10 @@ where the model holds the first row's gain and the PA's soft compression (see
 span, so its ff_cold IMD3 (-28.5 dBc in CI 3bcd4af) was optimistic too. No
 row holds the model at ff_cold. A ramp that starts lower for the model bench
 would cover it, at about 2.5 us of small-signal ramp a run, and is not built.
+With XM1 at l = 0.17, input P1dB at ff_cold is -13.5 dBm, 7.5 dB above the
+ramp's start, and in CI 28a5b99 the model reads 0.37 dB better than the
+transistors at 4 MHz and 0.79 dB at 10 MHz in band 5 (0.11 and 0.52 dB in
+band 8).
 
 Compression at ff and -40 C
 ---------------------------
@@ -2683,6 +2687,17 @@ would have lengthened the drawn row by a fifth. The replica follows XM1 to
 l = 0.17. The generator keeps the 0.48 um finger pitch up to l = 0.17, so the
 drawn row, the stack and the bias keep their footprint (DRC, LVS and extraction
 clean, ``signoff run signoff/core.toml --only drc,lvs,pex``).
+
+In CI 28a5b99 output P1dB is 17.27 dBm at ff_cold in band 5 and 17.49 dBm in
+band 8, and 14.59 dBm at least over the five corners (ss_hot, band 5), against
+12.52 and 12.45 dBm at ff_cold and 15.48 dBm at ss_hot before. At tt the
+longer XM1 costs 0.5 dB of P1dB (16.48 dBm) and 2.3 points of PAE (35.5 %),
+and gives 0.8 dB more IMD3 margin on the model (-31.12 dBc in band 5,
+-30.95 dBc in band 8, against -30.35 and -30.04). The main stage draws
+12.19 mA at tt and 13.54 mA at ff_cold (``signoff sim signoff/pa.toml
+quiescent --corner ff_cold`` at commit 28a5b99), where it drew 15.66 mA
+before, so the mirror error there falls from 25 to 11 %. The crossings at ff,
+-40 C and 3.0 V read 15.32 dBm at least.
 
 Corner crossings with XM1 at l = 0.17
 -------------------------------------
@@ -2821,4 +2836,7 @@ spreads AM-PM between builds. MP keeps its 64 fingers and its layout, and the
 stretch row stays missed. With exactly 50 uA into IREF in place of the
 benches' source (its 1 Mohm left out, ``signoff sim`` of the linearizer bench
 at tt at commit da59f8a) the PA reads 0.35 deg with MP and 0.34 deg without,
-a ratio of 0.96.
+a ratio of 0.96. The ramp bench with that source (tt and ff_hot in both bands)
+reads S21 0.2 dB lower at tt (27.49 against 27.69 dB in band 5), P1dB 16.65
+and 15.32 dBm at tt and ff_hot in band 5, and AM-PM 0.35 and 0.80 deg at tt
+and 1.93 and 2.84 deg at ff_hot in bands 5 and 8.

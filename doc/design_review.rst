@@ -463,10 +463,10 @@ both bands with the five cells drawn, and what was left lying outside the
      - The model bench's transistor two-tones at 4 and 10 MHz at every corner
        in both bands. Rows twotone (4 MHz, tt), twotone_10mhz (tt),
        twotone_10mhz_hot (ff_hot) and twotone_10mhz_band8 (tt, ff_hot).
-       The transistors read 10MHZTT dBc at 10 MHz at tt in band 5, short of
-       the project's -30 dBc aim (design notes, "Time constant of the boost
-       state", three attempts on the model; the circuit's path is left as
-       it is).
+       The transistors read -30.08 dBc at 10 MHz at tt in band 5 and
+       -29.66 dBc in band 8 in CI 28a5b99, against the project's -30 dBc aim
+       (design notes, "Time constant of the boost state", three attempts on
+       the model; the circuit's path is left as it is).
    * - J2. Into 3:1 VSWR XM4 reaches 2.74 V at ff_cold.
      - serious
      - Open: the over-voltage guard and its stress bench (plan, "Over-voltage
@@ -474,8 +474,11 @@ both bands with the five cells drawn, and what was left lying outside the
      - Open: the stress bench's rows.
    * - J3. ampm_halved has no margin (2.04 against 2).
      - minor
-     - None needed. The boost's model changed no circuit.
-     - Stretch row ampm_halved, 2.03.
+     - None needed. The boost's model changed no circuit. The longer XM1
+       later took the row under 2, and three MP finger counts did not restore
+       it (design notes, "Linearizer after the main device's change").
+     - Stretch row ampm_halved, missed at 1.59 in CI 28a5b99 (0.96 with
+       exactly 50 uA into IREF).
    * - J4. A drain-peak guard would trip into 50 ohm.
      - serious
      - Open with J2: the guard is to sense XM4's own Vds and gate-drain
@@ -513,7 +516,8 @@ both bands with the five cells drawn, and what was left lying outside the
        grid and reads the model, IMD3, the transistor two-tones and ACLR from
        them. The twotone bench and its second ramp are gone. The 1 MHz
        two-tones run from ``make spacing``.
-     - CICOST.
+     - The quiet clean-clone CI 28a5b99: 25.8 minutes and 144.4 CPU
+       minutes.
 
 Later findings
 --------------
