@@ -3,9 +3,9 @@
 * STACK
 * Each device has its own p-well, tied to its source, in its own deep n-well, tied
 * to its drain. The extraction carries both junctions as capacitance.
-* XM1 is drawn at l = 0.17. At 0.15 its output conductance at ff and -40 C is
-* three times that at tt, and with its drain swinging against its gate the
-* stage compressed from about -32 dBm input, so P1dB fell to 11 to 12.5 dBm there.
+* XM1 is drawn at l = 0.17, where its output conductance at ff and -40 C is a
+* quarter of that at 0.15. Its drain swings about twice its gate in antiphase,
+* so that conductance sets the stage's compression there.
 XM1 n1 G VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.17 nf=1 m=200 as=0.775 ad=0.775 ps=5.31 pd=5.31 ; 12 mA class AB, 60 ohm load line
 XM2 n2 g2 n1 n1 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=200 as=0.825 ad=0.825 ps=5.33 pd=5.33 ; same current density as XM1
 XM3 n3 g3 n2 n2 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=200 as=0.825 ad=0.825 ps=5.33 pd=5.33 ; same current density as XM1
