@@ -2594,7 +2594,9 @@ as ff_cold's P1dB was close to the 1.9 dB compression point. The ramp now holds
 -40 dBm for the whole carrier cycles in 100 ns before the -21 dBm hold, reads
 the reference over the second half of that hold and compares it with S21 from
 an AC run of the same deck (rows ramp_reference and ramp_reference_band8,
-0.05 dB). Against that reference the circuit of commit 2593687 gave 12.52 dBm
+0.05 dB). That S21 equals the sparam bench's gain_db to the fourth decimal at
+every corner in both bands in CI 28a5b99, and the hold's gain lies within
+0.011 dB of it. Against that reference the circuit of commit 2593687 gave 12.52 dBm
 at ff_cold in band 5 and 12.45 dBm in band 8, and 10.99 and 10.94 dBm at ff,
 -40 C with low passives at 1.98/3.0 V and 1.62/3.0 V, the crossings that
 ``make crossings`` now runs beside ff_cold (``signoff sim`` of the ramp, every
