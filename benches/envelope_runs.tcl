@@ -170,8 +170,9 @@ proc ramp_run {} {
 # least 0.5 dB above the ramp's start, so that one with little boost lies on the
 # ramp for the check below where the ramp spans under 12.5 dB (ff_cold). At
 # each, a current forced into the main gate's bias node takes the boost there to
-# the level: the level less the detector's own boost at that drive on the ramp. The detector itself is left as it is, because
-# holding its gate would load the driver drain through its coupling capacitor.
+# the level: the level less the detector's own boost at that drive on the ramp.
+# The detector itself is left as it is, because holding its gate would load the
+# driver drain through its coupling capacitor.
 # The envelope steps give the boost path's time constant and gain. Returns the
 # names of the decks written, to run beside the bench's own.
 set gridOffsets {-20 -12 -8 -5 -2 0}
